@@ -1,0 +1,46 @@
+PYTHON ?= python3
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' --tcl 'set top_subckt 1'
+
+SCHEMATICS := csinv delay_cell bias_branch
+LAYOUTS := csinv delay_cell
+CONFIGS := ring13
+
+RING13_SOURCES := $(wildcard blocks/ring13/*.sch blocks/ring13/*.sym)
+LAYOUT_SOURCES := blocks/ring13/cells.py $(wildcard pestle/*.py)
+
+.PHONY: all build xschem gds test deps signoff clean
+
+all: build
+
+build: deps xschem gds
+
+# SCHEMATIC NETLISTS
+xschem: $(SCHEMATICS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: blocks/ring13/%.sch $(RING13_SOURCES)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# LAYOUTS
+gds: $(LAYOUTS:%=build/gds/%.gds)
+
+$(LAYOUTS:%=build/gds/%.gds) &: $(LAYOUT_SOURCES)
+	@mkdir -p build/gds
+	$(PYTHON) blocks/ring13/cells.py
+
+# TESTS
+deps:
+	@$(PYTHON) -c "import klayout.db, numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet klayout numpy scipy matplotlib pytest
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+clean:
+	rm -rf build spec

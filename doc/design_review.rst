@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of ring13 and its charge pump was reviewed twice before design work. The first table holds the findings on the plan (R1 to R12); the second holds the cases from the second reading of the plan (S1 to S4). Where the covering run belongs to later work, the pending row that stands for it is named.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A single-ended ring locked at 500 MHz leaves the tap spacing 2.7 ps off at tt, 15.7 ps at ss 85 C and about 30 ps at ff -40 C (limit 4 ps), because stages and buffers rise and fall unequally.
+     - high
+     - Pseudo-differential ring whose readout takes only the rising edges of 26 identical tap lines, checked at nine process and temperature cases before layout.
+     - Delay-cell study, nine-case table; then ring13:spec:spacing (pending, lock bench).
+   * - R2
+     - Mean + 3 sigma of each sample's worst spacing leaves about 2.2 ps of random error per spacing, and larger devices to reach it cost supply current.
+     - high
+     - Systematic budget of 2 ps, and a 40-sample mismatch run with the supply current in the study before layout.
+     - Delay-cell study, mismatch run; then ring13:spec:spacing_mc and ring13:spec:supply_current (pending).
+   * - R3
+     - A Y-line model that indexes Vernier taps by port order gives negative bins and a meaningless DNL.
+     - medium
+     - Vernier tap x is ring node 2x mod 13, with its rising edges from TAP(2x mod 13) and TAPB(2x mod 13).
+     - ring13:spec:dnl and ring13:spec:dead_zone (pending, Y-line model and its unit tests).
+   * - R4
+     - The loop filter sized for 0.8 GHz/V puts the crossover at 5.9 MHz and the phase margin at 22 degrees with the real gain of 1.5 to 2.7 GHz/V.
+     - medium
+     - Size R, C1 and C2 from the extracted gain over nine cases, counting the VCTRL decoupling of ring13 in C2.
+     - Gain at lock in the delay-cell study; cp:spec:up_current and study:cp_ripple (pending).
+   * - R5
+     - A secant lock search steps to a dead ring (0.22 V at ff -40 C), the measure fails and five rows lose their figure.
+     - medium
+     - Bracket with bisection, stalled transients counted as 0 Hz and listed in may_fail, every transient from the operating point with .ic on one node.
+     - Lock search of the study driver; ring13:spec:lock_vctrl (pending, lock bench and its search tests).
+   * - R6
+     - The jitter figure scatters by 7 % over 100 periods, so ss 85 C reads over 1.5 ps in about 4 % of runs.
+     - medium
+     - At least 200 periods in CI with a design aim of 1.2 ps, and 1000 periods with five repeats for the datasheet.
+     - ring13:spec:jitter (pending, jitter bench).
+   * - R7
+     - The halved UP mirror fault hung on a stretch row, which turns the fault into an error.
+     - medium
+     - A second fault, halved_up_mirror_current, that fails the binding up_current row.
+     - cp:faults:halved_up_mirror_current (pending).
+   * - R8
+     - With junction areas and 2 fF of wiring per node the ring reaches only 464 MHz at 1.4 V, ss 85 C, so the lock search finds no bracket.
+     - high
+     - The study uses the generators' drain and source areas and 3 fF per ring node and keeps 650 MHz at 1.4 V, ss 85 C.
+     - Delay-cell study, frequency at 1.4 V; then ring13:spec:lock_vctrl at ss_hot (pending).
+   * - R9
+     - A 1:1 bias branch draws 0.30 to 0.37 mA, a quarter of the current budget, and the ring draws up to 1.31 mA.
+     - high
+     - Bias branch as one finger of a 1:8 mirror, with the current judged at all nine cases.
+     - Delay-cell study, current column; then ring13:spec:supply_current (pending).
+   * - R10
+     - The CI budget was about 128 core-minutes, 64 minutes on two cores.
+     - high
+     - Seeded brackets from a committed table, one transient per mismatch sample, and a budget redone from the first extracted run.
+     - Step-limit and CPU figures in the delay-cell study; CI time recorded in the ring13 datasheet (pending with ring13:spec:lock_vctrl).
+   * - R11
+     - Tap lines on two edges let a readout load half of them by about 10 fF, about 28 ps of spacing error that no bench sees.
+     - medium
+     - All 26 tap lines routed inside ring13 to the bottom edge on matched routes, with at most 0.2 fF of load difference at the hand-over.
+     - ring13:spec:spacing after extraction (pending), and the datasheet case with one line at 24.2 fF.
+   * - R12
+     - A tiler that stretches every hop to the longest hides a detoured feedback, so neither detour fault is caught.
+     - medium
+     - The common hop length comes from the cell and row pitches, and the tiler refuses a longer hop.
+     - ring13:faults:detoured_feedback and ring13:faults:detoured_feedback_layout (pending), and a tiler test.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The pump rows are specified with 10 uA into IBIAS, but a pump drawn from the plan's "sunk by an external reference" has a PMOS diode there, and 10 uA pushed in drives the pin to VDD and turns the mirrors off.
+     - high
+     - IBIAS is an NMOS diode input fed by 10 uA pushed in from outside, and the pump bench drives the pin that way from VDD.
+     - cp:spec:up_current and cp:spec:down_current (pending, charge pump not built).
+   * - S2
+     - A divider flip-flop on TAP0 adds about 1.7 fF and moves that edge by about 4.8 ps, more than the spacing limit, while every bench loads the lines equally.
+     - high
+     - Every tap line drives one identical minimum clock inverter inside the delay cell. In ring13 the one on TAP0 drives the PLLCLK port and the other 25 are dummies.
+     - Delay-cell study (all loads include the clock inverters) and the delay_cell LVS; then ring13:spec:spacing with PLLCLK loaded (pending).
+   * - S3
+     - A ring that latches at power-up can run with three or five edges and lock at 500 MHz with the wrong tap order.
+     - high
+     - Start-up runs from latched three- and five-edge patterns with VCTRL ramped from 0 V, which must end in the single-edge mode in tap order.
+     - Delay-cell study, start-up section; then ring13:spec:lock_vctrl (pending, the lock bench repeats it after extraction).
+   * - S4
+     - The mismatch deck takes the tt lock voltage from the table without relocking, so a stale voltage scales every sample's error with the period and can pass a failing ring.
+     - medium
+     - The mismatch run first locks the nominal netlist under test at the judged corner, fails if it is more than 0.5 MHz off, and uses that voltage for every sample.
+     - Mismatch run of the delay-cell study; then ring13:spec:spacing_mc (pending, mismatch bench).

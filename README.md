@@ -1,0 +1,38 @@
+# pestle-phase
+
+The coarse time base of an ultrasonic flow-meter timestamper on SKY130: ring13, a PLL-locked 13-stage pseudo-differential current-starved ring oscillator with 26 matched tap lines, its charge pump and loop filter, and `pestle`, the Python library of layout primitives that draws them. Magic's device generators give the device geometry, klayout.db places and wires it, xschem holds the schematics and testbenches, and ngspice simulates.
+
+## Set-up and use
+
+On a fresh machine of the project's kind, two commands do all the set-up:
+
+```
+make signoff    # installs the Python packages, builds every netlist and layout into build/, runs signoff on each configuration
+make test       # installs the Python packages if missing, then runs pytest
+```
+
+`make build` alone writes the schematic netlists (build/xschem/) and layouts (build/gds/, with device cells cached in build/devices/).
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, PEX, the specification rows over corners and mismatch, and the planted faults |
+| Magic, netgen | device generators, extraction and LVS (run by signoff) |
+| KLayout (klayout.db) | placement and wiring, and the kit's DRC deck (run by signoff) |
+| xschem | schematics, symbols and testbench decks |
+| ngspice 45 | simulation |
+| sky130A | the process kit, under $PDK_ROOT |
+
+`signoff run signoff/ring13.toml` ends in one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands on signoff/pending with its reason, and nothing is signed off while that list holds a row.
+
+## Layout
+
+| path | contents |
+|---|---|
+| pestle/ | layout primitives (magic, wiring, delay) and edge analysis (taps) |
+| blocks/ring13/ | schematics, symbols and the layout script of ring13's cells |
+| blocks/ring13/study/ | the delay-cell study: deck templates, driver and result tables |
+| signoff/ | the specification (copied from the lock), the sign-off configuration and the pending list |
+| doc/ | the delay-cell study, the plan changes and the design review table |
+| tests/ | pytest tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
