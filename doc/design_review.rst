@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ring13 and its charge pump was reviewed twice before design work. The first table holds the findings on the plan (R1 to R12); the second holds the cases from the second reading of the plan (S1 to S4). Where the covering run belongs to later work, the pending row that stands for it is named.
+The plan of ring13 and its charge pump was reviewed twice before design work. The first table holds the findings on the plan (R1 to R12), the second the cases from the second reading of the plan (S1 to S4), and the third the findings of one fresh review of the changes that S1 to S4 made to the plan (C1 to C7), which saw only the specification and the plan with its changes. Where the covering run belongs to later work, the pending row that stands for it is named.
 
 Findings on the plan
 --------------------
@@ -108,3 +108,51 @@ Cases from the second reading
      - medium
      - The mismatch run first locks the nominal netlist under test at the judged corner, fails if it is more than 0.5 MHz off, and uses that voltage for every sample.
      - Mismatch run of the delay-cell study; then ring13:spec:spacing_mc (pending, mismatch bench).
+
+Review of the plan changes
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The clock inverters, the nominal relock and the start-up patterns add to the CI budget, which had little room under 60 minutes on two cores.
+     - high
+     - The relock runs at tt only, because mismatch samples are simulated at the typical corner. The budget is redone from the first extracted run with all three additions in it.
+     - CPU figures of the delay-cell study; the CI time recorded with the lock bench (pending with ring13:spec:lock_vctrl).
+   * - C2
+     - The 26 clock inverters cost about 66 to 80 uA at tt, about 6 % of the 1.2 mA limit, on a design whose current was already near it.
+     - high
+     - The study counts them in every current figure. If the current row cannot be met, the 25 dummies are dropped and the TAP0 route is drawn about 1.5 fF lighter instead.
+     - Delay-cell study, current column; then ring13:spec:supply_current (pending).
+   * - C3
+     - PLLCLK swings opposite to TAP0, and the plan gave it no route and the benches no load figure.
+     - medium
+     - PLLCLK leaves on its own shielded track by the nearest edge, and the hand-over and every bench load it with one dfxtp_1 clock pin and 10 fF.
+     - ring13:lvs and ring13:spec:spacing (pending, ring13 not drawn).
+   * - C4
+     - The latched start-up check named no pattern, ramp or run length, a harmonic mode can live for about 15 ns before it collapses, and patterns of seven or more edges were left out.
+     - medium
+     - The most evenly spaced pattern of each edge count from three to thirteen, with the ramp and run length stated and a pass only when the mode has collapsed within the run.
+     - Delay-cell study, start-up section; then the lock bench (pending with ring13:spec:lock_vctrl).
+   * - C5
+     - The plan still said that IBIAS is sunk by an external reference, against the specification and the change.
+     - medium
+     - The change replaces that sentence, the hand-over states that the reference sources current, and the pump bench checks V(IBIAS).
+     - cp:spec:up_current and cp:spec:down_current (pending).
+   * - C6
+     - The loaded PLLCLK inverter moves the TAP0 edge by up to 0.13 ps (ff -40 C), with no line in the systematic budget.
+     - low
+     - A budget line of 0.15 ps.
+     - ring13:spec:spacing after extraction (pending).
+   * - C7
+     - The clock inverter slows each tap buffer by about 3.7 %, which adds to the random spacing error.
+     - low
+     - Counted in the study, whose mismatch run has the clock inverters in it.
+     - Delay-cell study, mismatch run; then ring13:spec:spacing_mc (pending).

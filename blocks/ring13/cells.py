@@ -1,0 +1,85 @@
+import argparse
+import pathlib
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+import klayout.db as kdb
+
+from pestle import delay, magic, tech
+
+# DEVICE SIZES
+# W (total), L in um and finger count, exactly as in csinv.sch, delay_cell.sch and bias_branch.sch
+SIZES = {
+    "MPS": (10.0, 0.5, 8),   # stage sources
+    "MNS": (5.0, 0.5, 8),
+    "MPW": (2.0, 0.15, 1),   # stage switches
+    "MNW": (1.0, 0.15, 1),
+    "MPX": (0.84, 0.15, 1),  # cross-coupling
+    "MNX": (0.42, 0.15, 1),
+    "MPT": (2.0, 0.15, 1),   # tap buffers
+    "MNT": (1.0, 0.15, 1),
+    "MPC": (0.84, 0.15, 1),  # clock inverters
+    "MNC": (0.42, 0.15, 1),
+    "MPB": (1.25, 0.5, 1),   # bias branch, one finger of MPS
+    "MNB": (0.625, 0.5, 1),
+    "MPD": (8.0, 4.0, 4),    # decoupling of VBP and VCTRL
+    "MND": (8.0, 4.0, 4),
+}
+
+CELLS = (
+    ("csinv", delay.csinv, delay.CSINV_DEVICES),
+    ("delay_cell", delay.delay_cell, delay.DELAY_DEVICES),
+    ("bias_branch", delay.bias_branch, delay.BIAS_DEVICES),
+)
+
+
+def new_layout():
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU_UM
+    return layout
+
+
+def write(cell, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    cell.layout().write(str(path), options)
+
+
+def build(sizes, gds_dir, device_dir):
+    """Check the whole table first, then write one GDS per cell."""
+    for _, _, names in CELLS:
+        delay.check_sizes(sizes, names)
+
+    written = []
+    for name, draw, _ in CELLS:
+        layout = new_layout()
+        cell, _ = draw(layout, sizes, name=name, build_dir=str(device_dir))
+        path = pathlib.Path(gds_dir) / f"{name}.gds"
+        write(cell, path)
+        written.append((path, cell.dbbox()))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the GDS of the ring13 leaf cells.")
+    parser.add_argument("--gds-dir", default="build/gds")
+    parser.add_argument("--device-dir", default="build/devices")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        written = build(SIZES, args.gds_dir, args.device_dir)
+    except (delay.SizeError, delay.LayoutError, magic.DeviceError, magic.MagicError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for path, box in written:
+        print(f"{path}: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2")
+    print(f"done in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

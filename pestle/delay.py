@@ -1,0 +1,571 @@
+import numbers
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from pestle import magic, tech, wiring
+
+NFET = "nfet_01v8"
+PFET = "pfet_01v8"
+
+CSINV_DEVICES = ("MPS", "MPW", "MNW", "MNS")
+DELAY_DEVICES = CSINV_DEVICES + ("MPX", "MNX", "MPT", "MNT", "MPC", "MNC")
+
+BIAS_DEVICES = ("MPB", "MNB", "MPD", "MND")
+
+CSINV_PORTS = ("IN", "OUT", "VCTRL", "VBP", "VDD", "VSS")
+BIAS_PORTS = ("VCTRL", "VBP", "VDD", "VSS")
+DELAY_PORTS = ("INA", "INB", "OUTA", "OUTB", "TAPA", "TAPB", "CKA", "CKB", "VCTRL", "VBP", "VDD", "VSS")
+
+# DIMENSIONS IN NM
+EDGE = 200              # device diffusion to the left and right cell edges
+GAP = 300               # diffusion to diffusion between columns
+RAIL = 480
+TAP_HEIGHT = 270
+TAP_INSET = 180         # tap to the top and bottom edges, inside the n-well enclosure
+TAP_END = 200           # tap to the left and right edges
+TAP_GAP = 300           # tap to device diffusion
+TRACK = 320
+TRACK_PITCH = 500
+CHANNEL_MARGIN = 350    # gate contact to the nearest track centre
+GATE_WIRE = 170
+DRAIN_WIRE = 290
+LANDING = 250           # gate centre to the via landing of its input
+STUB = 230              # drain centre to the contact of a clock-inverter input stub
+PIN_LENGTH = 500
+PIN_PAD = 500
+
+# Column order of the delay cell, left to right. Cross-coupler B stands left of
+# cross-coupler A because then the extracted wiring capacitance of a ring node
+# (OUT and IN of one ring summed, signoff --only pex) is 10.27 fF for both rings;
+# with A first it was 10.49 fF for ring A and 10.08 fF for ring B.
+COLUMNS = (
+    ("S", "A"), ("W", "A"), ("S", "B"), ("W", "B"),
+    ("X", "B"), ("X", "A"),
+    ("T", "A"), ("C", "A"), ("T", "B"), ("C", "B"),
+)
+
+
+class SizeError(ValueError):
+    pass
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+# SIZES
+
+@dataclass(frozen=True)
+class Mos:
+    w: float            # total width in um, as in the schematic
+    l: float
+    nf: int = 1
+
+    @property
+    def finger(self):
+        return round(self.w / self.nf, 6)
+
+
+def device_kind(name):
+    if name.startswith("MP"):
+        return PFET
+    if name.startswith("MN"):
+        return NFET
+    raise SizeError(f"device {name!r} is neither an MP... nor an MN... name")
+
+
+def _as_mos(name, value):
+    if isinstance(value, Mos):
+        return value
+    if isinstance(value, dict):
+        try:
+            return Mos(value["w"], value["l"], value.get("nf", 1))
+        except KeyError as error:
+            raise SizeError(f"{name}: size needs {error.args[0]}") from None
+    try:
+        return Mos(*value)
+    except TypeError:
+        raise SizeError(f"{name}: size must be (W, L, nf) in um, not {value!r}") from None
+
+
+def _nm(name, what, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise SizeError(f"{name}: {what} must be a number in um, not {value!r}")
+    exact = float(value) * 1000.0
+    nm = round(exact)
+    if abs(exact - nm) > 1e-6 or nm % tech.GRID_NM:
+        raise SizeError(f"{name}: {what} = {value} um is off the {tech.GRID_NM} nm grid")
+    return nm
+
+
+def check_sizes(sizes, names):
+    """Return {name: Mos} for the given device names, or raise SizeError.
+
+    Every check runs before anything is drawn, so a bad table leaves no file behind.
+    """
+    missing = [name for name in names if name not in sizes]
+    if missing:
+        raise SizeError(f"size table lacks {', '.join(missing)}")
+    known = set(DELAY_DEVICES + BIAS_DEVICES)
+    extra = sorted(set(sizes) - known)
+    if extra:
+        raise SizeError(f"size table has unknown devices {', '.join(extra)}; known: {', '.join(sorted(known))}")
+
+    checked = {}
+    for name in names:
+        size = _as_mos(name, sizes[name])
+        device = magic.DEVICES[device_kind(name)]
+        if isinstance(size.nf, bool) or not isinstance(size.nf, numbers.Integral) or size.nf < 1:
+            raise SizeError(f"{name}: nf must be a positive integer, not {size.nf!r}")
+        total = _nm(name, "W", size.w)
+        length = _nm(name, "L", size.l)
+        if total % size.nf or (total // size.nf) % tech.GRID_NM:
+            raise SizeError(
+                f"{name}: W/nf = {size.w}/{size.nf} um is off the {tech.GRID_NM} nm grid, "
+                f"so the drawn finger would not match the schematic"
+            )
+        finger = total // size.nf
+        if finger < round(device.wmin * 1000):
+            raise SizeError(
+                f"{name}: W/nf = {finger / 1000:g} um is under the kit minimum of {device.wmin} um "
+                f"for {device.kind}"
+            )
+        if length < round(device.lmin * 1000):
+            raise SizeError(f"{name}: L = {size.l} um is under the kit minimum of {device.lmin} um for {device.kind}")
+        checked[name] = Mos(total / 1000, length / 1000, int(size.nf))
+    return checked
+
+
+# DEVICE FOOTPRINTS
+
+def _um(nm):
+    return nm / 1000.0
+
+
+def _boxes(cell, layer_name):
+    layout = cell.layout()
+    index = layout.find_layer(kdb.LayerInfo(*tech.layer(layer_name)))
+    if index is None:
+        return []
+    region = kdb.Region(cell.begin_shapes_rec(index)).merged()
+    return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.left, box.bottom))
+
+
+@dataclass
+class Footprint:
+    """Where a generated device has its diffusion, contacts and wells, in the parent's nm."""
+
+    name: str
+    kind: str
+    size: Mos
+    cell: object
+    diff: kdb.Box
+    stripes: list       # met1 over each source/drain stripe, left to right
+    pads: list          # li1 gate contacts, left to right
+    wells: dict = field(default_factory=dict)
+
+    @property
+    def sources(self):
+        return self.stripes[0::2]
+
+    @property
+    def drains(self):
+        return self.stripes[1::2]
+
+    @property
+    def half_finger(self):
+        return round(self.size.finger * 1000) // 2 // tech.GRID_NM * tech.GRID_NM
+
+    @property
+    def gate_x(self):
+        return self.pads[0].center().x
+
+    def moved(self, dx, dy):
+        shift = kdb.Trans(dx, dy)
+        return Footprint(
+            self.name, self.kind, self.size, self.cell,
+            self.diff.transformed(shift),
+            [box.transformed(shift) for box in self.stripes],
+            [box.transformed(shift) for box in self.pads],
+            {key: box.transformed(shift) for key, box in self.wells.items()},
+        )
+
+
+def load(layout, name, size, build_dir):
+    """Draw one device with its gate contacts toward the routing channel.
+
+    n devices sit below the channel and get their contacts on top, p devices the opposite.
+    """
+    kind = device_kind(name)
+    top = 1 if kind == NFET else 0
+    cell = magic.load_device(
+        layout, kind, build_dir=build_dir, w=size.finger, l=size.l, nf=size.nf,
+        guard=0, topc=top, botc=1 - top, viagate=0,
+    )
+
+    diffs = _boxes(cell, "diff")
+    if len(diffs) != 1:
+        raise LayoutError(f"{name}: expected one diffusion in {cell.name}, found {len(diffs)}")
+    diff = diffs[0]
+    stripes = [box for box in _boxes(cell, "met1") if box.bottom < diff.top and box.top > diff.bottom]
+    if len(stripes) != size.nf + 1:
+        raise LayoutError(f"{name}: expected {size.nf + 1} source/drain stripes in {cell.name}, found {len(stripes)}")
+    li = _boxes(cell, "li1")
+    above = [box for box in li if box.bottom >= diff.top]
+    below = [box for box in li if box.top <= diff.bottom]
+    pads, other = (above, below) if top else (below, above)
+    if other or len(pads) != size.nf:
+        raise LayoutError(
+            f"{name}: the generator put gate contacts on both ends of {cell.name}, which it does "
+            f"for several fingers with L under about 0.3 um; this layout needs them all on one end"
+        )
+    wells = {}
+    for layer_name in ("nwell", "nsdm", "psdm"):
+        extent = kdb.Box()
+        for box in _boxes(cell, layer_name):
+            extent += box
+        if not extent.empty():
+            wells[layer_name] = extent
+    return Footprint(name, kind, size, cell, diff, stripes, pads, wells)
+
+
+# CELL BUILDER
+
+class _Builder:
+    """Places device columns above and below a channel of horizontal met2 tracks.
+
+    n devices stand on the VSS rail with their diffusions bottom-aligned, p devices
+    hang from the VDD rail top-aligned, and every gate contact faces the channel.
+    """
+
+    def __init__(self, layout, name, tracks):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.track_names = tracks
+        self.columns = []
+        self.pins = {}
+
+    # PLANNING
+
+    def column(self, upper, lower):
+        self.columns.append((upper, lower))
+
+    def plan(self):
+        devices = [fp for column in self.columns for fp in column]
+        nfets = [fp for fp in devices if fp.kind == NFET]
+        pfets = [fp for fp in devices if fp.kind == PFET]
+
+        self.n_bottom = TAP_INSET + TAP_HEIGHT + TAP_GAP
+        n_pads = self.n_bottom + max(fp.pads[0].top - fp.diff.bottom for fp in nfets)
+        self.tracks = {
+            name: n_pads + CHANNEL_MARGIN + index * TRACK_PITCH for index, name in enumerate(self.track_names)
+        }
+        p_pads = max(self.tracks.values()) + CHANNEL_MARGIN
+        self.p_top = p_pads + max(fp.diff.top - fp.pads[0].bottom for fp in pfets)
+        self.height = self.p_top + TAP_GAP + TAP_HEIGHT + TAP_INSET
+
+        placed = []
+        cursor = EDGE
+        for upper, lower in self.columns:
+            left = max(-upper.diff.left, -lower.diff.left)
+            right = max(upper.diff.right, lower.diff.right)
+            x = cursor + left
+            placed.append((self._place(upper, x), self._place(lower, x)))
+            cursor = x + right + GAP
+        self.width = cursor - GAP + EDGE
+        self.width += self.width % (2 * tech.GRID_NM)
+        self.columns = placed
+        return placed
+
+    def _place(self, fp, x):
+        y = self.n_bottom - fp.diff.bottom if fp.kind == NFET else self.p_top - fp.diff.top
+        self.cell.insert(kdb.CellInstArray(fp.cell.cell_index(), kdb.Trans(x, y)))
+        return fp.moved(x, y)
+
+    # DRAWING PRIMITIVES
+
+    def box(self, layer, box):
+        self.cell.shapes(self.layout.layer(*tech.layer(layer))).insert(box)
+
+    def stack(self, x, y, bottom, top, long_axis="y"):
+        return wiring.via_stack(self.cell, _um(x), _um(y), bottom, top, long_axis=long_axis)
+
+    def hline(self, layer, x1, x2, y, width):
+        self.box(layer, kdb.Box(min(x1, x2), y - width // 2, max(x1, x2), y + width // 2))
+
+    def vline(self, layer, x, y1, y2, width):
+        self.box(layer, kdb.Box(x - width // 2, min(y1, y2), x + width // 2, max(y1, y2)))
+
+    def pin(self, name, layer, box):
+        wiring.pin(self.cell, layer, (_um(box.left), _um(box.bottom), _um(box.right), _um(box.top)), name)
+        self.pins[name] = (layer, kdb.Box(box))
+
+    # RAILS, TAPS AND WELLS
+
+    def frame(self):
+        width, height = self.width, self.height
+        vss = kdb.Box(0, 0, width, RAIL)
+        vdd = kdb.Box(0, height - RAIL, width, height)
+        self.box("met1", vss)
+        self.box("met1", vdd)
+        span = _um(width - 2 * TAP_END)
+        wiring.via_stack(self.cell, _um(width // 2), _um(TAP_INSET + TAP_HEIGHT // 2), "tap", "met1",
+                         width=span, height=_um(TAP_HEIGHT))
+        wiring.via_stack(self.cell, _um(width // 2), _um(height - TAP_INSET - TAP_HEIGHT // 2), "tap", "met1",
+                         width=span, height=_um(TAP_HEIGHT))
+
+        nfets = [fp for column in self.columns for fp in column if fp.kind == NFET]
+        pfets = [fp for column in self.columns for fp in column if fp.kind == PFET]
+        n_split = TAP_INSET + TAP_HEIGHT + TAP_GAP // 2
+        p_split = height - n_split
+        n_top = max(fp.wells["nsdm"].top for fp in nfets)
+        p_bottom = min(fp.wells["psdm"].bottom for fp in pfets)
+        well_bottom = min(fp.wells["nwell"].bottom for fp in pfets)
+        self.box("psdm", kdb.Box(0, 0, width, n_split))
+        self.box("nsdm", kdb.Box(0, n_split, width, n_top))
+        self.box("psdm", kdb.Box(0, p_bottom, width, p_split))
+        self.box("nsdm", kdb.Box(0, p_split, width, height))
+        self.box("nwell", kdb.Box(0, well_bottom, width, height))
+
+        self.pin("VSS", "met1", vss)
+        self.pin("VDD", "met1", vdd)
+
+    def to_rail(self, fp, stripe):
+        """Extend a source stripe into its rail."""
+        if fp.kind == NFET:
+            self.box("met1", kdb.Box(stripe.left, RAIL // 2, stripe.right, stripe.bottom))
+        else:
+            self.box("met1", kdb.Box(stripe.left, stripe.top, stripe.right, self.height - RAIL // 2))
+
+    # CONNECTIONS
+
+    def gate_line(self, upper, lower):
+        """li1 from the n gate contact to the p gate contact of a one-finger column."""
+        x = lower.gate_x
+        if upper.gate_x != x:
+            raise LayoutError(f"{upper.name} and {lower.name} gates are not aligned")
+        self.vline("li1", x, lower.pads[0].bottom, upper.pads[0].top, GATE_WIRE)
+
+    def drain_line(self, upper, lower):
+        """met1 from the n drain to the p drain; returns the x for vias onto it."""
+        top, bottom = upper.drains[0], lower.drains[0]
+        x, other = bottom.center().x, top.center().x
+        if abs(other - x) > DRAIN_WIRE - tech.METAL_RULES["met1"].width:
+            raise LayoutError(f"{upper.name} and {lower.name} drains are {abs(other - x)} nm apart; give them closer L")
+        half = DRAIN_WIRE // 2
+        self.box("met1", kdb.Box(min(x, other) - half, bottom.bottom, max(x, other) + half, top.top))
+        return x
+
+    def gate_bar(self, fp, track):
+        """Join the gate contacts of a multi-finger device in li1 and take them to a track."""
+        bar = fp.pads[0] + fp.pads[-1]
+        self.box("li1", bar)
+        x = fp.diff.center().x // tech.GRID_NM * tech.GRID_NM
+        y = self.tracks[track]
+        self.vline("li1", x, bar.center().y, y, GATE_WIRE)
+        self.stack(x, y, "li1", "met2")
+
+    def landing(self, fp, track):
+        """Bring a track down to the gate line of a one-finger column; returns the landing's met2 pad."""
+        x, y = fp.gate_x - LANDING, self.tracks[track]
+        self.hline("li1", x, fp.gate_x, y, GATE_WIRE)
+        return self.stack(x, y, "li1", "met2", long_axis="x")["met2"]
+
+    def drain_via(self, x, track):
+        return self.stack(x, self.tracks[track], "met1", "met2")["met2"]
+
+    def strap(self, stripes, y):
+        """met2 strap over the given stripes, one via1 on each."""
+        for stripe in stripes:
+            self.stack(stripe.center().x, y, "met1", "met2")
+        xs = [stripe.center().x for stripe in stripes]
+        self.hline("met2", min(xs), max(xs), y, TRACK)
+
+    def track(self, name, x1, x2):
+        y = self.tracks[name]
+        box = kdb.Box(x1, y - TRACK // 2, x2, y + TRACK // 2)
+        self.box("met2", box)
+        return box
+
+    def tap_pin(self, name, fp):
+        """met3 pad on an n drain stripe, for a vertical route from outside the cell."""
+        stripe = fp.drains[0]
+        x = stripe.center().x
+        y = self.n_bottom + min(f.half_finger for column in self.columns for f in column if f.kind == NFET)
+        self.stack(x, y, "met1", "met2")
+        # A mirrored neighbour brings its own pad to the shared edge, so keep half the met3 spacing.
+        half = PIN_PAD // 2
+        keep = tech.METAL_RULES["met3"].spacing // 2
+        x = max(min(x, self.width - keep - half), keep + half)
+        pad = kdb.Box(x - half, y - half, x + half, y + half)
+        wiring.via_stack(self.cell, _um(x), _um(y), "met2", "met3", width=_um(PIN_PAD), height=_um(PIN_PAD))
+        self.pin(name, "met3", pad)
+
+    def clock_stub(self, tap, clock, track):
+        """Drive a clock inverter's gate from the tap buffer's drain line."""
+        x_drain = tap.drains[0].center().x
+        x_contact = x_drain + STUB
+        y = self.tracks[track]
+        drawn = self.stack(x_contact, y, "li1", "met1")
+        self.hline("met1", x_drain, drawn["met1"].right, y, drawn["met1"].width())
+        self.hline("li1", x_contact, clock.gate_x, y, GATE_WIRE)
+
+    # STAGE
+
+    def stage(self, source_p, switch_p, switch_n, source_n, track):
+        """One current-starved inverter: returns the met2 landing of its input and via of its output."""
+        for fp in (source_p, source_n):
+            for stripe in fp.sources:
+                self.to_rail(fp, stripe)
+        self.gate_bar(source_n, "VCTRL")
+        self.gate_bar(source_p, "VBP")
+        y_p = self.p_top - min(source_p.half_finger, switch_p.half_finger)
+        y_n = self.n_bottom + min(source_n.half_finger, switch_n.half_finger)
+        self.strap(source_p.drains + [switch_p.sources[0]], y_p)
+        self.strap(source_n.drains + [switch_n.sources[0]], y_n)
+        self.gate_line(switch_p, switch_n)
+        x = self.drain_line(switch_p, switch_n)
+        return self.landing(switch_n, track), self.drain_via(x, track)
+
+    def gate_to_track(self, fp, track):
+        """li1 from a one-finger gate contact into the channel, landing on a track."""
+        pad, y = fp.pads[0], self.tracks[track]
+        if fp.kind == NFET:
+            self.vline("li1", fp.gate_x, pad.bottom, y + GATE_WIRE // 2, GATE_WIRE)
+        else:
+            self.vline("li1", fp.gate_x, y - GATE_WIRE // 2, pad.top, GATE_WIRE)
+        return self.landing(fp, track)
+
+    def dummy(self, fp):
+        """Tie gate, source and drain of a one-finger device to its rail."""
+        for stripe in fp.stripes:
+            self.to_rail(fp, stripe)
+        pad, source = fp.pads[0], fp.sources[0]
+        left = source.center().x - GATE_WIRE // 2
+        right = max(left + GATE_WIRE, pad.left + GATE_WIRE // 2)
+        if fp.kind == NFET:
+            self.box("li1", kdb.Box(left, fp.diff.top - 10, right, pad.top))
+        else:
+            self.box("li1", kdb.Box(left, pad.bottom, right, fp.diff.bottom + 10))
+
+    def inverter(self, upper, lower):
+        for fp in (upper, lower):
+            self.to_rail(fp, fp.sources[0])
+        self.gate_line(upper, lower)
+        return self.drain_line(upper, lower)
+
+
+MULTI_FINGER = ("MPS", "MNS", "MPD", "MND")
+
+
+def _prepare(layout, sizes, names, build_dir):
+    sizes = check_sizes(sizes, names)
+    for name in names:
+        if name not in MULTI_FINGER and sizes[name].nf != 1:
+            raise SizeError(f"{name}: this layout draws it with one finger, not nf = {sizes[name].nf}")
+    return {name: load(layout, name, sizes[name], build_dir) for name in names}
+
+
+def csinv(layout, sizes, name="csinv", build_dir="build/devices"):
+    """Current-starved inverter: MPS/MNS sources and MPW/MNW switches, IN and OUT on one track."""
+    fp = _prepare(layout, sizes, CSINV_DEVICES, build_dir)
+    builder = _Builder(layout, name, ("VCTRL", "SIG", "VBP"))
+    builder.column(fp["MPS"], fp["MNS"])
+    builder.column(fp["MPW"], fp["MNW"])
+    (mps, mns), (mpw, mnw) = builder.plan()
+    builder.frame()
+
+    landing, via = builder.stage(mps, mpw, mnw, mns, "SIG")
+    width = builder.width
+    for net in ("VCTRL", "VBP"):
+        builder.pin(net, "met2", builder.track(net, 0, width))
+    builder.track("SIG", 0, landing.right)
+    builder.track("SIG", via.left, width)
+    y = builder.tracks["SIG"]
+    builder.pin("IN", "met2", kdb.Box(0, y - TRACK // 2, PIN_LENGTH, y + TRACK // 2))
+    builder.pin("OUT", "met2", kdb.Box(width - PIN_LENGTH, y - TRACK // 2, width, y + TRACK // 2))
+    return builder.cell, builder.pins
+
+
+def delay_cell(layout, sizes, name="delay_cell", build_dir="build/devices"):
+    """Stage i of rings A and B, their cross-coupling, tap buffers and clock inverters.
+
+    Each ring runs on one met2 track that is cut only at its own stage, so the
+    input on the left edge and the output on the right edge share a height and
+    copies placed side by side close the ring by abutment.
+    """
+    fp = _prepare(layout, sizes, DELAY_DEVICES, build_dir)
+    builder = _Builder(layout, name, ("VCTRL", "A", "B", "VBP"))
+    for part, _ in COLUMNS:
+        builder.column(fp[f"MP{part}"], fp[f"MN{part}"])
+    placed = dict(zip(COLUMNS, builder.plan()))
+    builder.frame()
+    width = builder.width
+
+    stage = {}
+    for ring in "AB":
+        (mps, mns), (mpw, mnw) = placed["S", ring], placed["W", ring]
+        stage[ring] = builder.stage(mps, mpw, mnw, mns, ring)
+    cross = {ring: placed["X", ring] for ring in "AB"}
+    tap = {ring: placed["T", ring] for ring in "AB"}
+    clock = {ring: placed["C", ring] for ring in "AB"}
+
+    for ring, other in (("A", "B"), ("B", "A")):
+        upper, lower = cross[ring]
+        x = builder.inverter(upper, lower)
+        builder.landing(lower, ring)
+        builder.drain_via(x, other)
+
+        upper, lower = tap[ring]
+        builder.inverter(upper, lower)
+        builder.landing(lower, ring)
+        builder.tap_pin(f"TAP{ring}", lower)
+
+        upper, lower = clock[ring]
+        builder.inverter(upper, lower)
+        builder.clock_stub(tap[ring][1], lower, "VBP")
+        builder.tap_pin(f"CK{ring}", lower)
+
+    for net in ("VCTRL", "VBP"):
+        builder.pin(net, "met2", builder.track(net, 0, width))
+    for ring in "AB":
+        landing, via = stage[ring]
+        builder.track(ring, 0, landing.right)
+        builder.track(ring, via.left, width)
+        y = builder.tracks[ring]
+        builder.pin(f"IN{ring}", "met2", kdb.Box(0, y - TRACK // 2, PIN_LENGTH, y + TRACK // 2))
+        builder.pin(f"OUT{ring}", "met2", kdb.Box(width - PIN_LENGTH, y - TRACK // 2, width, y + TRACK // 2))
+    return builder.cell, builder.pins
+
+
+def bias_branch(layout, sizes, name="bias_branch", build_dir="build/devices"):
+    """One finger of the VBP mirror with a dummy on each side, and the MOS decoupling of VCTRL and VBP.
+
+    The dummies have the mirror devices' own size with every terminal on the
+    rail, so LVS drops them as shorted devices.
+    """
+    fp = _prepare(layout, sizes, BIAS_DEVICES, build_dir)
+    builder = _Builder(layout, name, ("VCTRL", "VBP"))
+    builder.column(fp["MPD"], fp["MND"])
+    for _ in range(3):
+        builder.column(fp["MPB"], fp["MNB"])
+    (mpd, mnd), left, (mpb, mnb), right = builder.plan()
+    builder.frame()
+
+    for decap, track in ((mpd, "VBP"), (mnd, "VCTRL")):
+        for stripe in decap.stripes:
+            builder.to_rail(decap, stripe)
+        builder.gate_bar(decap, track)
+    for upper, lower in (left, right):
+        builder.dummy(upper)
+        builder.dummy(lower)
+    builder.to_rail(mpb, mpb.sources[0])
+    builder.to_rail(mnb, mnb.sources[0])
+    builder.gate_to_track(mnb, "VCTRL")
+    builder.gate_to_track(mpb, "VBP")
+    builder.drain_via(builder.drain_line(mpb, mnb), "VBP")
+
+    for net in ("VCTRL", "VBP"):
+        builder.pin(net, "met2", builder.track(net, 0, builder.width))
+    return builder.cell, builder.pins

@@ -1,0 +1,219 @@
+import importlib.util
+import json
+import pathlib
+import re
+
+import klayout.db as kdb
+import pytest
+
+from pestle import delay, tech
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "delay"
+SCHEMATICS = ROOT / "blocks" / "ring13"
+
+DRAW = {
+    "csinv": (delay.csinv, delay.CSINV_DEVICES),
+    "delay_cell": (delay.delay_cell, delay.DELAY_DEVICES),
+    "bias_branch": (delay.bias_branch, delay.BIAS_DEVICES),
+}
+ROW_LINES = ("VDD", "VSS", "VCTRL", "VBP")
+
+
+def cells_script():
+    spec = importlib.util.spec_from_file_location("ring13_cells", SCHEMATICS / "cells.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+CELLS = cells_script()
+
+
+def table(names):
+    return {name: CELLS.SIZES[name] for name in names}
+
+
+# SCHEMATIC READING
+
+def schematic_ports(cell):
+    text = (SCHEMATICS / f"{cell}.sch").read_text()
+    ports = re.findall(r"^C \{devices/(?:ipin|opin|iopin)\.sym\}[^{]*\{[^}]*\blab=([^\s}]+)", text, re.M)
+    assert ports, f"no ports found in {cell}.sch"
+    return set(ports)
+
+
+def schematic_devices(cell):
+    text = (SCHEMATICS / f"{cell}.sch").read_text()
+    devices = {}
+    for body in re.findall(r"^C \{sky130_fd_pr/[np]fet_01v8\.sym\}[^{]*\{([^}]*)\}", text, re.M):
+        values = dict(re.findall(r"\b(name|W|L|nf)=([^\s}]+)", body))
+        assert {"name", "W", "L", "nf"} <= set(values), f"device in {cell}.sch lacks W, L or nf: {body[:60]}"
+        devices[values["name"]] = (float(values["W"]), float(values["L"]), int(values["nf"]))
+    assert devices, f"no devices found in {cell}.sch"
+    return devices
+
+
+# FIXTURES
+
+@pytest.fixture(scope="module")
+def device_dir(tmp_path_factory):
+    return tmp_path_factory.mktemp("devices")
+
+
+@pytest.fixture(scope="module")
+def drawn(device_dir):
+    layout = CELLS.new_layout()
+    result = {}
+    for name, (draw, names) in DRAW.items():
+        cell, pins = draw(layout, table(names), name=name, build_dir=str(device_dir))
+        result[name] = (cell, pins)
+    yield result
+    layout._destroy()
+
+
+def flat_region(cell, layer_name):
+    index = cell.layout().find_layer(*tech.layer(layer_name))
+    assert index is not None, f"nothing drawn on {layer_name}"
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+# PORTS
+
+@pytest.mark.parametrize("name", DRAW)
+def test_pins_name_every_schematic_port(drawn, name):
+    _, pins = drawn[name]
+    assert set(pins) == schematic_ports(name)
+
+
+@pytest.mark.parametrize("name", DRAW)
+def test_every_port_labelled_on_its_metal_in_the_top_cell(drawn, name):
+    cell, pins = drawn[name]
+    layout = cell.layout()
+    for port, (layer, box) in pins.items():
+        metal = kdb.Region(cell.shapes(layout.find_layer(*tech.layer(layer))))
+        assert metal.interacting(kdb.Region(box)).area() > 0, f"{port}: no {layer} under the pin"
+        texts = cell.shapes(layout.find_layer(*tech.label_layer(layer))).each()
+        found = [text.text for text in texts if text.is_text() and text.text.string == port]
+        assert found, f"{port}: no label on {layer} in {cell.name}"
+        assert all(box.contains(text.trans.disp.to_p()) for text in found), f"{port}: label outside its pin"
+
+
+def test_delay_cell_ports_match_the_configuration():
+    assert set(delay.DELAY_PORTS) == schematic_ports("delay_cell")
+    assert set(delay.CSINV_PORTS) == schematic_ports("csinv")
+    assert set(delay.BIAS_PORTS) == schematic_ports("bias_branch")
+
+
+# GRID AND OUTLINE
+
+@pytest.mark.parametrize("name", DRAW)
+def test_bounding_box_on_grid(drawn, name):
+    cell, _ = drawn[name]
+    box = cell.bbox()
+    assert (box.left, box.bottom) == (0, 0)
+    for value in (box.right, box.top):
+        assert value % tech.GRID_NM == 0, f"{name} edge at {value} nm is off the grid"
+
+
+@pytest.mark.parametrize("name", DRAW)
+def test_every_shape_on_grid(drawn, name):
+    cell, _ = drawn[name]
+    layout = cell.layout()
+    for index in layout.layer_indexes():
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            box = shapes.shape().bbox().transformed(shapes.trans())
+            for value in (box.left, box.bottom, box.right, box.top):
+                assert value % tech.GRID_NM == 0, f"{layout.get_info(index)} at {box} is off the grid"
+            shapes.next()
+
+
+def test_delay_cell_within_area_budget(drawn):
+    cell, _ = drawn["delay_cell"]
+    assert cell.dbbox().area() <= 300.0
+
+
+# ABUTMENT
+
+@pytest.mark.parametrize("name", DRAW)
+def test_row_lines_span_the_cell(drawn, name):
+    cell, pins = drawn[name]
+    box = cell.bbox()
+    for net in ROW_LINES:
+        layer, pin = pins[net]
+        assert (pin.left, pin.right) == (box.left, box.right), f"{net} does not span {name}"
+
+
+@pytest.mark.parametrize("name", DRAW)
+def test_side_by_side_copies_share_rails_and_bias_lines(drawn, name):
+    cell, pins = drawn[name]
+    layout = cell.layout()
+    width = cell.bbox().width()
+    pair = layout.create_cell(f"{name}_pair")
+    for x in (0, width):
+        pair.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, 0)))
+
+    for net in ROW_LINES:
+        layer, pin = pins[net]
+        joined = kdb.Box(0, pin.bottom, 2 * width, pin.top)
+        metal = flat_region(pair, layer)
+        assert (kdb.Region(joined) - metal).is_empty(), f"{net} breaks at the junction"
+        assert metal.interacting(kdb.Region(joined)).count() == 1, f"{net} is not one piece across two copies"
+
+
+def test_ring_outputs_meet_next_inputs(drawn):
+    _, pins = drawn["delay_cell"]
+    cell, _ = drawn["delay_cell"]
+    width = cell.bbox().width()
+    for ring in "AB":
+        _, out = pins[f"OUT{ring}"]
+        _, into = pins[f"IN{ring}"]
+        assert out.right == width and into.left == 0
+        assert (out.bottom, out.top) == (into.bottom, into.top)
+    assert pins["OUTA"][1].bottom != pins["OUTB"][1].bottom
+
+
+def test_tap_pads_have_their_own_columns(drawn):
+    _, pins = drawn["delay_cell"]
+    pads = [pins[name][1] for name in ("TAPA", "TAPB", "CKA", "CKB")]
+    for number, pad in enumerate(pads):
+        for other in pads[number + 1:]:
+            assert pad.right < other.left or other.right < pad.left
+
+
+# SIZE TABLE
+
+CASE_FILES = sorted(CASES.glob("*.json"))
+
+
+@pytest.mark.parametrize("case", CASE_FILES, ids=[path.stem for path in CASE_FILES])
+def test_bad_size_table_is_refused_before_drawing(case, tmp_path):
+    spec = json.loads(case.read_text())
+    sizes = table(delay.DELAY_DEVICES)
+    sizes.update({name: tuple(value) for name, value in spec.get("change", {}).items()})
+    for name in spec.get("remove", []):
+        del sizes[name]
+    layout = CELLS.new_layout()
+    devices = tmp_path / "devices"
+    with pytest.raises(delay.SizeError, match=re.escape(spec["error"])):
+        delay.delay_cell(layout, sizes, build_dir=str(devices))
+    assert layout.cells() == 0
+    assert not devices.exists()
+
+
+def test_cells_script_writes_nothing_for_a_bad_table(tmp_path):
+    sizes = dict(CELLS.SIZES)
+    sizes["MNC"] = (0.3, 0.15, 1)
+    with pytest.raises(delay.SizeError, match="MNC: W/nf = 0.3 um is under the kit minimum"):
+        CELLS.build(sizes, tmp_path / "gds", tmp_path / "devices")
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name", DRAW)
+def test_size_table_follows_the_schematics(name):
+    _, names = DRAW[name]
+    for device, size in schematic_devices(name).items():
+        key = device if device in names else device[:-1]
+        assert key in names, f"{name}.sch has {device}, which the size table does not know"
+        assert size == pytest.approx(CELLS.SIZES[key]), f"{device} in {name}.sch is {size}, table has {CELLS.SIZES[key]}"
