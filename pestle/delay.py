@@ -1,4 +1,5 @@
 import numbers
+import pathlib
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -32,13 +33,19 @@ GATE_WIRE = 170
 DRAIN_WIRE = 290
 LANDING = 250           # gate centre to the via landing of its input
 STUB = 230              # drain centre to the contact of a clock-inverter input stub
+COMB = 200              # met1 bar joining the drain stripes of a device with several
 PIN_LENGTH = 500
 PIN_PAD = 500
 
+# The kit's generators alternate the gate contacts of a multi-finger device
+# between both ends when L is under this length (min_allc in sky130A.tcl).
+ROW_CONTACT_LENGTH = 260
+
 # Column order of the delay cell, left to right. Cross-coupler B stands left of
-# cross-coupler A because then the extracted wiring capacitance of a ring node
-# (OUT and IN of one ring summed, signoff --only pex) is 10.27 fF for both rings;
-# with A first it was 10.49 fF for ring A and 10.08 fF for ring B.
+# cross-coupler A because the two rings' node capacitances then come closest. The
+# capacitors on IN and OUT of one ring in the netlist extracted by
+# `signoff run signoff/ring13.toml --only pex` (SIZES as committed) add up to
+# 10.69 fF for ring A and 10.83 fF for ring B, and to 10.91 and 10.49 fF with A first.
 COLUMNS = (
     ("S", "A"), ("W", "A"), ("S", "B"), ("W", "B"),
     ("X", "B"), ("X", "A"),
@@ -137,24 +144,46 @@ def check_sizes(sizes, names):
     return checked
 
 
+def drawn_size(size):
+    """The size that the kit's generator draws for a checked size.
+
+    The generator centres every finger on Magic's 5 nm grid, so a finger width
+    or a length that is an odd multiple of 5 nm comes out 5 nm larger.
+    """
+    def centred(um):
+        nm = round(um * 1000)
+        return (nm + nm % (2 * tech.GRID_NM)) / 1000
+
+    finger = centred(size.finger)
+    return Mos(round(finger * size.nf, 6), centred(size.l), size.nf)
+
+
 # DEVICE FOOTPRINTS
 
 def _um(nm):
     return nm / 1000.0
 
 
-def _boxes(cell, layer_name):
+def _snap(nm):
+    return nm // tech.GRID_NM * tech.GRID_NM
+
+
+def _region(cell, layer_name):
     layout = cell.layout()
     index = layout.find_layer(kdb.LayerInfo(*tech.layer(layer_name)))
     if index is None:
-        return []
-    region = kdb.Region(cell.begin_shapes_rec(index)).merged()
-    return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.left, box.bottom))
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _boxes(cell, layer_name):
+    return sorted((polygon.bbox() for polygon in _region(cell, layer_name).each()),
+                  key=lambda box: (box.left, box.bottom))
 
 
 @dataclass
 class Footprint:
-    """Where a generated device has its diffusion, contacts and wells, in the parent's nm."""
+    """Where a generated device has its diffusion, gates, contacts and wells, in the parent's nm."""
 
     name: str
     kind: str
@@ -162,7 +191,8 @@ class Footprint:
     cell: object
     diff: kdb.Box
     stripes: list       # met1 over each source/drain stripe, left to right
-    pads: list          # li1 gate contacts, left to right
+    pads: list          # li1 gate contact row on the channel side
+    gates: list         # x of each finger's centre, left to right
     wells: dict = field(default_factory=dict)
 
     @property
@@ -177,10 +207,6 @@ class Footprint:
     def half_finger(self):
         return round(self.size.finger * 1000) // 2 // tech.GRID_NM * tech.GRID_NM
 
-    @property
-    def gate_x(self):
-        return self.pads[0].center().x
-
     def moved(self, dx, dy):
         shift = kdb.Trans(dx, dy)
         return Footprint(
@@ -188,38 +214,65 @@ class Footprint:
             self.diff.transformed(shift),
             [box.transformed(shift) for box in self.stripes],
             [box.transformed(shift) for box in self.pads],
+            [x + dx for x in self.gates],
             {key: box.transformed(shift) for key, box in self.wells.items()},
         )
 
 
-def load(layout, name, size, build_dir):
-    """Draw one device with its gate contacts toward the routing channel.
+def _join_gates(layout, device, pads, poly):
+    """Wrap a multi-finger device with an li1 bar (and a poly bar) over its gate contact row."""
+    name = f"{device.name}_joined"
+    if layout.has_cell(name):
+        return layout.cell(name)
+    cell = layout.create_cell(name)
+    cell.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans()))
+    bar = kdb.Box(pads[0].left, pads[0].bottom, pads[-1].right, pads[-1].top)
+    cell.shapes(layout.layer(*tech.layer("li1"))).insert(bar)
+    if poly:
+        grow = tech.CUT_RULES["licon1"].enclosure("poly").ends
+        cell.shapes(layout.layer(*tech.layer("poly"))).insert(bar.enlarged(0, grow))
+    return cell
 
-    n devices sit below the channel and get their contacts on top, p devices the opposite.
+
+def load(layout, name, size, build_dir):
+    """Draw one device with every gate contact toward the routing channel.
+
+    n devices sit below the channel and get their contacts on top, p devices
+    the opposite. The contacts of a multi-finger device are joined into one row.
     """
     kind = device_kind(name)
     top = 1 if kind == NFET else 0
-    cell = magic.load_device(
-        layout, kind, build_dir=build_dir, w=size.finger, l=size.l, nf=size.nf,
-        guard=0, topc=top, botc=1 - top, viagate=0,
-    )
+    params = dict(w=size.finger, l=size.l, nf=size.nf, guard=0, topc=top, botc=1 - top, viagate=0)
+    row_contact = size.nf > 1 and round(size.l * 1000) < ROW_CONTACT_LENGTH
+    if row_contact:
+        params["min_allc"] = 0
+    device = magic.load_device(layout, kind, build_dir=build_dir, **params)
 
-    diffs = _boxes(cell, "diff")
+    diffs = _boxes(device, "diff")
     if len(diffs) != 1:
-        raise LayoutError(f"{name}: expected one diffusion in {cell.name}, found {len(diffs)}")
+        raise LayoutError(f"{name}: expected one diffusion in {device.name}, found {len(diffs)}")
     diff = diffs[0]
-    stripes = [box for box in _boxes(cell, "met1") if box.bottom < diff.top and box.top > diff.bottom]
+    stripes = [box for box in _boxes(device, "met1") if box.bottom < diff.top and box.top > diff.bottom]
     if len(stripes) != size.nf + 1:
-        raise LayoutError(f"{name}: expected {size.nf + 1} source/drain stripes in {cell.name}, found {len(stripes)}")
-    li = _boxes(cell, "li1")
+        raise LayoutError(f"{name}: expected {size.nf + 1} source/drain stripes in {device.name}, found {len(stripes)}")
+    gates = [_snap(box.center().x) for box in
+             sorted((p.bbox() for p in (_region(device, "poly") & kdb.Region(diff)).each()), key=lambda b: b.left)]
+    if len(gates) != size.nf:
+        raise LayoutError(f"{name}: expected {size.nf} gates in {device.name}, found {len(gates)}")
+    li = _boxes(device, "li1")
     above = [box for box in li if box.bottom >= diff.top]
     below = [box for box in li if box.top <= diff.bottom]
     pads, other = (above, below) if top else (below, above)
     if other or len(pads) != size.nf:
-        raise LayoutError(
-            f"{name}: the generator put gate contacts on both ends of {cell.name}, which it does "
-            f"for several fingers with L under about 0.3 um; this layout needs them all on one end"
-        )
+        raise LayoutError(f"{name}: the generator did not put one gate contact per finger on one end of {device.name}")
+
+    cell = device
+    if size.nf > 1:
+        cell = _join_gates(layout, device, pads, row_contact)
+        pads = [box for box in _boxes(cell, "li1") if (box.bottom >= diff.top if top else box.top <= diff.bottom)]
+        if len(pads) != 1:
+            raise LayoutError(f"{name}: the gate contacts of {cell.name} did not join into one row")
+
     wells = {}
     for layer_name in ("nwell", "nsdm", "psdm"):
         extent = kdb.Box()
@@ -227,7 +280,7 @@ def load(layout, name, size, build_dir):
             extent += box
         if not extent.empty():
             wells[layer_name] = extent
-    return Footprint(name, kind, size, cell, diff, stripes, pads, wells)
+    return Footprint(name, kind, size, cell, diff, stripes, pads, gates, wells)
 
 
 # CELL BUILDER
@@ -248,11 +301,14 @@ class _Builder:
 
     # PLANNING
 
-    def column(self, upper, lower):
-        self.columns.append((upper, lower))
+    def column(self, upper, lower, align="centre"):
+        """align="drain" lines up the first drain stripes of both devices, for a shared drain line."""
+        if align not in ("centre", "drain"):
+            raise LayoutError(f"unknown column alignment {align!r}")
+        self.columns.append((upper, lower, align))
 
     def plan(self):
-        devices = [fp for column in self.columns for fp in column]
+        devices = [fp for upper, lower, _ in self.columns for fp in (upper, lower)]
         nfets = [fp for fp in devices if fp.kind == NFET]
         pfets = [fp for fp in devices if fp.kind == PFET]
 
@@ -267,11 +323,14 @@ class _Builder:
 
         placed = []
         cursor = EDGE
-        for upper, lower in self.columns:
-            left = max(-upper.diff.left, -lower.diff.left)
-            right = max(upper.diff.right, lower.diff.right)
+        for upper, lower, align in self.columns:
+            shift = 0
+            if align == "drain":
+                shift = _snap(upper.drains[0].center().x - lower.drains[0].center().x + tech.GRID_NM // 2)
+            left = max(-upper.diff.left, -(lower.diff.left + shift))
+            right = max(upper.diff.right, lower.diff.right + shift)
             x = cursor + left
-            placed.append((self._place(upper, x), self._place(lower, x)))
+            placed.append((self._place(upper, x), self._place(lower, x + shift)))
             cursor = x + right + GAP
         self.width = cursor - GAP + EDGE
         self.width += self.width % (2 * tech.GRID_NM)
@@ -340,36 +399,61 @@ class _Builder:
 
     # CONNECTIONS
 
-    def gate_line(self, upper, lower):
-        """li1 from the n gate contact to the p gate contact of a one-finger column."""
-        x = lower.gate_x
-        if upper.gate_x != x:
-            raise LayoutError(f"{upper.name} and {lower.name} gates are not aligned")
+    def gate_x(self, upper, lower):
+        """x of the li1 line between the gate rows of a column: whichever first gate stands nearer the drain line."""
+        x = max(upper.gates[0], lower.gates[0])
+        for fp in (upper, lower):
+            pad = fp.pads[0]
+            if not pad.left <= x <= pad.right:
+                raise LayoutError(f"{upper.name} and {lower.name}: no common x for their gate line")
+        return x
+
+    def gate_line(self, upper, lower, x):
+        """li1 from the n gate row to the p gate row."""
         self.vline("li1", x, lower.pads[0].bottom, upper.pads[0].top, GATE_WIRE)
+
+    def join_drains(self, fp):
+        """Comb the drain stripes together in met1 between the diffusion and the gate row.
+
+        The comb keeps the metal spacing from the source stripes, which end at the diffusion.
+        """
+        if len(fp.drains) < 2:
+            return
+        space = tech.METAL_RULES["met1"].spacing
+        if fp.kind == NFET:
+            bottom = max(stripe.top for stripe in fp.sources) + space
+            bar = kdb.Box(fp.drains[0].left, bottom, fp.drains[-1].right, bottom + COMB)
+            for stripe in fp.drains:
+                self.box("met1", kdb.Box(stripe.left, stripe.top, stripe.right, bar.top))
+        else:
+            top = min(stripe.bottom for stripe in fp.sources) - space
+            bar = kdb.Box(fp.drains[0].left, top - COMB, fp.drains[-1].right, top)
+            for stripe in fp.drains:
+                self.box("met1", kdb.Box(stripe.left, bar.bottom, stripe.right, stripe.bottom))
+        self.box("met1", bar)
 
     def drain_line(self, upper, lower):
         """met1 from the n drain to the p drain; returns the x for vias onto it."""
         top, bottom = upper.drains[0], lower.drains[0]
         x, other = bottom.center().x, top.center().x
         if abs(other - x) > DRAIN_WIRE - tech.METAL_RULES["met1"].width:
-            raise LayoutError(f"{upper.name} and {lower.name} drains are {abs(other - x)} nm apart; give them closer L")
+            raise LayoutError(f"{upper.name} and {lower.name} drains are {abs(other - x)} nm apart")
         half = DRAIN_WIRE // 2
         self.box("met1", kdb.Box(min(x, other) - half, bottom.bottom, max(x, other) + half, top.top))
         return x
 
     def gate_bar(self, fp, track):
-        """Join the gate contacts of a multi-finger device in li1 and take them to a track."""
-        bar = fp.pads[0] + fp.pads[-1]
-        self.box("li1", bar)
-        x = fp.diff.center().x // tech.GRID_NM * tech.GRID_NM
+        """Take the gate row of a device to a track from the middle of its diffusion."""
+        bar = fp.pads[0]
+        x = _snap(fp.diff.center().x)
         y = self.tracks[track]
         self.vline("li1", x, bar.center().y, y, GATE_WIRE)
         self.stack(x, y, "li1", "met2")
 
-    def landing(self, fp, track):
-        """Bring a track down to the gate line of a one-finger column; returns the landing's met2 pad."""
-        x, y = fp.gate_x - LANDING, self.tracks[track]
-        self.hline("li1", x, fp.gate_x, y, GATE_WIRE)
+    def landing(self, x_gate, track):
+        """Bring a track down to a gate line; returns the landing's met2 pad."""
+        x, y = x_gate - LANDING, self.tracks[track]
+        self.hline("li1", x, x_gate, y, GATE_WIRE)
         return self.stack(x, y, "li1", "met2", long_axis="x")["met2"]
 
     def drain_via(self, x, track):
@@ -402,16 +486,26 @@ class _Builder:
         wiring.via_stack(self.cell, _um(x), _um(y), "met2", "met3", width=_um(PIN_PAD), height=_um(PIN_PAD))
         self.pin(name, "met3", pad)
 
-    def clock_stub(self, tap, clock, track):
-        """Drive a clock inverter's gate from the tap buffer's drain line."""
-        x_drain = tap.drains[0].center().x
+    def clock_stub(self, x_drain, x_gate, track):
+        """Drive a clock inverter's gate line from the tap buffer's drain line."""
         x_contact = x_drain + STUB
         y = self.tracks[track]
         drawn = self.stack(x_contact, y, "li1", "met1")
         self.hline("met1", x_drain, drawn["met1"].right, y, drawn["met1"].width())
-        self.hline("li1", x_contact, clock.gate_x, y, GATE_WIRE)
+        self.hline("li1", x_contact, x_gate, y, GATE_WIRE)
 
-    # STAGE
+    # COLUMNS
+
+    def inverter(self, upper, lower, rails=True):
+        """Join the gates and the drains of a column; returns the x of its gate line and drain line."""
+        for fp in (upper, lower):
+            if rails:
+                for stripe in fp.sources:
+                    self.to_rail(fp, stripe)
+            self.join_drains(fp)
+        x_gate = self.gate_x(upper, lower)
+        self.gate_line(upper, lower, x_gate)
+        return x_gate, self.drain_line(upper, lower)
 
     def stage(self, source_p, switch_p, switch_n, source_n, track):
         """One current-starved inverter: returns the met2 landing of its input and via of its output."""
@@ -422,23 +516,22 @@ class _Builder:
         self.gate_bar(source_p, "VBP")
         y_p = self.p_top - min(source_p.half_finger, switch_p.half_finger)
         y_n = self.n_bottom + min(source_n.half_finger, switch_n.half_finger)
-        self.strap(source_p.drains + [switch_p.sources[0]], y_p)
-        self.strap(source_n.drains + [switch_n.sources[0]], y_n)
-        self.gate_line(switch_p, switch_n)
-        x = self.drain_line(switch_p, switch_n)
-        return self.landing(switch_n, track), self.drain_via(x, track)
+        self.strap(source_p.drains + switch_p.sources, y_p)
+        self.strap(source_n.drains + switch_n.sources, y_n)
+        x_gate, x_drain = self.inverter(switch_p, switch_n, rails=False)
+        return self.landing(x_gate, track), self.drain_via(x_drain, track)
 
-    def gate_to_track(self, fp, track):
-        """li1 from a one-finger gate contact into the channel, landing on a track."""
+    def gate_to_track(self, fp, x, track):
+        """li1 from a gate row into the channel, landing on a track."""
         pad, y = fp.pads[0], self.tracks[track]
         if fp.kind == NFET:
-            self.vline("li1", fp.gate_x, pad.bottom, y + GATE_WIRE // 2, GATE_WIRE)
+            self.vline("li1", x, pad.bottom, y + GATE_WIRE // 2, GATE_WIRE)
         else:
-            self.vline("li1", fp.gate_x, y - GATE_WIRE // 2, pad.top, GATE_WIRE)
-        return self.landing(fp, track)
+            self.vline("li1", x, y - GATE_WIRE // 2, pad.top, GATE_WIRE)
+        return self.landing(x, track)
 
     def dummy(self, fp):
-        """Tie gate, source and drain of a one-finger device to its rail."""
+        """Tie gate, source and drain of a device to its rail."""
         for stripe in fp.stripes:
             self.to_rail(fp, stripe)
         pad, source = fp.pads[0], fp.sources[0]
@@ -449,21 +542,9 @@ class _Builder:
         else:
             self.box("li1", kdb.Box(left, pad.bottom, right, fp.diff.bottom + 10))
 
-    def inverter(self, upper, lower):
-        for fp in (upper, lower):
-            self.to_rail(fp, fp.sources[0])
-        self.gate_line(upper, lower)
-        return self.drain_line(upper, lower)
-
-
-MULTI_FINGER = ("MPS", "MNS", "MPD", "MND")
-
 
 def _prepare(layout, sizes, names, build_dir):
     sizes = check_sizes(sizes, names)
-    for name in names:
-        if name not in MULTI_FINGER and sizes[name].nf != 1:
-            raise SizeError(f"{name}: this layout draws it with one finger, not nf = {sizes[name].nf}")
     return {name: load(layout, name, sizes[name], build_dir) for name in names}
 
 
@@ -472,7 +553,7 @@ def csinv(layout, sizes, name="csinv", build_dir="build/devices"):
     fp = _prepare(layout, sizes, CSINV_DEVICES, build_dir)
     builder = _Builder(layout, name, ("VCTRL", "SIG", "VBP"))
     builder.column(fp["MPS"], fp["MNS"])
-    builder.column(fp["MPW"], fp["MNW"])
+    builder.column(fp["MPW"], fp["MNW"], align="drain")
     (mps, mns), (mpw, mnw) = builder.plan()
     builder.frame()
 
@@ -498,7 +579,7 @@ def delay_cell(layout, sizes, name="delay_cell", build_dir="build/devices"):
     fp = _prepare(layout, sizes, DELAY_DEVICES, build_dir)
     builder = _Builder(layout, name, ("VCTRL", "A", "B", "VBP"))
     for part, _ in COLUMNS:
-        builder.column(fp[f"MP{part}"], fp[f"MN{part}"])
+        builder.column(fp[f"MP{part}"], fp[f"MN{part}"], align="centre" if part == "S" else "drain")
     placed = dict(zip(COLUMNS, builder.plan()))
     builder.frame()
     width = builder.width
@@ -507,25 +588,21 @@ def delay_cell(layout, sizes, name="delay_cell", build_dir="build/devices"):
     for ring in "AB":
         (mps, mns), (mpw, mnw) = placed["S", ring], placed["W", ring]
         stage[ring] = builder.stage(mps, mpw, mnw, mns, ring)
-    cross = {ring: placed["X", ring] for ring in "AB"}
-    tap = {ring: placed["T", ring] for ring in "AB"}
-    clock = {ring: placed["C", ring] for ring in "AB"}
 
     for ring, other in (("A", "B"), ("B", "A")):
-        upper, lower = cross[ring]
-        x = builder.inverter(upper, lower)
-        builder.landing(lower, ring)
-        builder.drain_via(x, other)
+        x_gate, x_drain = builder.inverter(*placed["X", ring])
+        builder.landing(x_gate, ring)
+        builder.drain_via(x_drain, other)
 
-        upper, lower = tap[ring]
-        builder.inverter(upper, lower)
-        builder.landing(lower, ring)
-        builder.tap_pin(f"TAP{ring}", lower)
+        tap = placed["T", ring]
+        x_gate, x_tap = builder.inverter(*tap)
+        builder.landing(x_gate, ring)
+        builder.tap_pin(f"TAP{ring}", tap[1])
 
-        upper, lower = clock[ring]
-        builder.inverter(upper, lower)
-        builder.clock_stub(tap[ring][1], lower, "VBP")
-        builder.tap_pin(f"CK{ring}", lower)
+        clock = placed["C", ring]
+        x_gate, _ = builder.inverter(*clock)
+        builder.clock_stub(x_tap, x_gate, "VBP")
+        builder.tap_pin(f"CK{ring}", clock[1])
 
     for net in ("VCTRL", "VBP"):
         builder.pin(net, "met2", builder.track(net, 0, width))
@@ -549,7 +626,7 @@ def bias_branch(layout, sizes, name="bias_branch", build_dir="build/devices"):
     builder = _Builder(layout, name, ("VCTRL", "VBP"))
     builder.column(fp["MPD"], fp["MND"])
     for _ in range(3):
-        builder.column(fp["MPB"], fp["MNB"])
+        builder.column(fp["MPB"], fp["MNB"], align="drain")
     (mpd, mnd), left, (mpb, mnb), right = builder.plan()
     builder.frame()
 
@@ -560,10 +637,13 @@ def bias_branch(layout, sizes, name="bias_branch", build_dir="build/devices"):
     for upper, lower in (left, right):
         builder.dummy(upper)
         builder.dummy(lower)
-    builder.to_rail(mpb, mpb.sources[0])
-    builder.to_rail(mnb, mnb.sources[0])
-    builder.gate_to_track(mnb, "VCTRL")
-    builder.gate_to_track(mpb, "VBP")
+    for fp in (mpb, mnb):
+        for stripe in fp.sources:
+            builder.to_rail(fp, stripe)
+        builder.join_drains(fp)
+    x_gate = builder.gate_x(mpb, mnb)
+    builder.gate_to_track(mnb, x_gate, "VCTRL")
+    builder.gate_to_track(mpb, x_gate, "VBP")
     builder.drain_via(builder.drain_line(mpb, mnb), "VBP")
 
     for net in ("VCTRL", "VBP"):

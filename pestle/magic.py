@@ -52,6 +52,11 @@ RES_OPTIONS = (
     ("viagb", 0), ("viagt", 0), ("viagl", 0), ("viagr", 0),
 )
 
+# Rule keys of the MOS _draw procs themselves, not of _defaults. min_allc is the
+# gate length under which the generator alternates gate contacts between both
+# ends of a multi-finger device; 0 puts every contact on the chosen ends.
+MOS_DRAW_OPTIONS = (("min_allc", 0.26),)
+
 # The xhigh_po generator exists once per body width
 XHIGH_PO_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
@@ -65,6 +70,7 @@ class Device:
     options: tuple
     wmax: float = None
     lmax: float = None
+    draw_options: tuple = ()
 
     def generator(self, w):
         if self.kind == "res_xhigh_po":
@@ -73,8 +79,8 @@ class Device:
 
 
 DEVICES = {
-    "nfet_01v8": Device("nfet_01v8", 0.42, 0.15, True, MOS_OPTIONS),
-    "pfet_01v8": Device("pfet_01v8", 0.42, 0.15, True, MOS_OPTIONS),
+    "nfet_01v8": Device("nfet_01v8", 0.42, 0.15, True, MOS_OPTIONS, draw_options=MOS_DRAW_OPTIONS),
+    "pfet_01v8": Device("pfet_01v8", 0.42, 0.15, True, MOS_OPTIONS, draw_options=MOS_DRAW_OPTIONS),
     "cap_mim_m3_1": Device("cap_mim_m3_1", 2.0, 2.0, False, CAP_OPTIONS, wmax=30.0, lmax=30.0),
     "res_xhigh_po": Device("res_xhigh_po", 0.35, 0.5, False, RES_OPTIONS),
 }
@@ -123,11 +129,11 @@ def _normalize(kind, kit, params):
     if kind not in DEVICES:
         raise DeviceError(f"unknown device {kind!r}; known devices: {', '.join(DEVICES)}")
     device = DEVICES[kind]
-    defaults = dict(device.options)
+    defaults = dict(device.options + device.draw_options)
     known = {"w", "l", "nf"} if device.fingers else {"w", "l"}
     unknown = sorted(set(params) - known - set(defaults))
     if unknown:
-        allowed = sorted(known) + [name for name, _ in device.options]
+        allowed = sorted(known) + [name for name, _ in device.options + device.draw_options]
         raise DeviceError(f"{kind} has no parameter {', '.join(unknown)}; allowed: {', '.join(allowed)}")
 
     values = {}
@@ -150,7 +156,7 @@ def _normalize(kind, kit, params):
         values["nf"] = _count("nf", params.get("nf", 1))
 
     options = {}
-    for key, default in device.options:
+    for key, default in device.options + device.draw_options:
         if key not in params:
             continue
         value = _number(key, params[key])
@@ -182,7 +188,7 @@ def _name(device, values, options):
     parts = [device.kind, "w" + _fmt_length(values["w"]), "l" + _fmt_length(values["l"])]
     if device.fingers:
         parts.append(f"nf{values['nf']}")
-    for key, _ in device.options:
+    for key, _ in device.options + device.draw_options:
         if key in options:
             parts.append(key + _fmt_option(options[key]))
     return "_".join(parts)

@@ -30,8 +30,19 @@ def cells_script():
 CELLS = cells_script()
 
 
+TABLE_FILES = sorted((CASES / "tables").glob("*.json"))
+TABLES = {"committed": {}}
+TABLES.update({path.stem: json.loads(path.read_text()) for path in TABLE_FILES})
+
+
 def table(names):
     return {name: CELLS.SIZES[name] for name in names}
+
+
+def sizes_of(table_name):
+    sizes = dict(CELLS.SIZES)
+    sizes.update({name: tuple(value) for name, value in TABLES[table_name].items()})
+    return sizes
 
 
 # SCHEMATIC READING
@@ -61,13 +72,25 @@ def device_dir(tmp_path_factory):
     return tmp_path_factory.mktemp("devices")
 
 
-@pytest.fixture(scope="module")
-def drawn(device_dir):
+def draw_all(sizes, device_dir):
     layout = CELLS.new_layout()
     result = {}
     for name, (draw, names) in DRAW.items():
-        cell, pins = draw(layout, table(names), name=name, build_dir=str(device_dir))
+        cell, pins = draw(layout, {key: sizes[key] for key in names}, name=name, build_dir=str(device_dir))
         result[name] = (cell, pins)
+    return layout, result
+
+
+@pytest.fixture(scope="module", params=list(TABLES))
+def drawn(request, device_dir):
+    layout, result = draw_all(sizes_of(request.param), device_dir)
+    yield result
+    layout._destroy()
+
+
+@pytest.fixture(scope="module")
+def committed(device_dir):
+    layout, result = draw_all(CELLS.SIZES, device_dir)
     yield result
     layout._destroy()
 
@@ -129,8 +152,8 @@ def test_every_shape_on_grid(drawn, name):
             shapes.next()
 
 
-def test_delay_cell_within_area_budget(drawn):
-    cell, _ = drawn["delay_cell"]
+def test_delay_cell_within_area_budget(committed):
+    cell, _ = committed["delay_cell"]
     assert cell.dbbox().area() <= 300.0
 
 
@@ -202,6 +225,22 @@ def test_bad_size_table_is_refused_before_drawing(case, tmp_path):
     assert not devices.exists()
 
 
+def test_sizes_file_replaces_entries_of_the_committed_table(tmp_path):
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps({"MPW": [3, 0.15, 2]}))
+    sizes = CELLS.read_sizes(path)
+    assert sizes["MPW"] == [3, 0.15, 2]
+    assert sizes["MNW"] == CELLS.SIZES["MNW"]
+
+
+def test_unreadable_sizes_file_writes_nothing(tmp_path):
+    path = tmp_path / "sizes.json"
+    path.write_text("[3, 0.15, 2]")
+    assert CELLS.main(["--sizes", str(path), "--gds-dir", str(tmp_path / "gds"),
+                       "--device-dir", str(tmp_path / "devices")]) == 1
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["sizes.json"]
+
+
 def test_cells_script_writes_nothing_for_a_bad_table(tmp_path):
     sizes = dict(CELLS.SIZES)
     sizes["MNC"] = (0.3, 0.15, 1)
@@ -217,3 +256,42 @@ def test_size_table_follows_the_schematics(name):
         key = device if device in names else device[:-1]
         assert key in names, f"{name}.sch has {device}, which the size table does not know"
         assert size == pytest.approx(CELLS.SIZES[key]), f"{device} in {name}.sch is {size}, table has {CELLS.SIZES[key]}"
+
+
+# FINGERS
+
+@pytest.mark.parametrize("name, size", [
+    ("MNS", (30.0, 0.15, 12)),
+    ("MPS", (60.0, 0.15, 12)),
+    ("MPW", (3.0, 0.15, 2)),
+    ("MNW", (1.26, 0.2, 3)),
+    ("MPD", (8.0, 4.0, 4)),
+])
+def test_gate_contacts_form_one_row_on_the_channel_side(name, size, device_dir):
+    layout = CELLS.new_layout()
+    fp = delay.load(layout, name, delay.check_sizes({name: size}, [name])[name], str(device_dir))
+    li1 = flat_region(fp.cell, "li1")
+    # The diffusion contacts' li1 overhangs the diffusion by 20 nm, a gate contact starts 190 nm out.
+    if fp.kind == delay.NFET:
+        far = kdb.Box(fp.diff.left - 1000, fp.diff.bottom - 2000, fp.diff.right + 1000, fp.diff.bottom - 100)
+    else:
+        far = kdb.Box(fp.diff.left - 1000, fp.diff.top + 100, fp.diff.right + 1000, fp.diff.top + 2000)
+    assert li1.interacting(kdb.Region(far)).is_empty(), "gate contacts on the rail side"
+    assert len(fp.pads) == 1 and len(fp.gates) == size[2]
+    assert all(fp.pads[0].left < x < fp.pads[0].right for x in fp.gates)
+    if size[1] * 1000 < delay.ROW_CONTACT_LENGTH:
+        assert flat_region(fp.cell, "poly").count() == 1, "fingers not joined in poly"
+    layout._destroy()
+
+
+def test_drawn_size_rounds_odd_fingers_and_lengths_up():
+    assert delay.drawn_size(delay.Mos(5.0, 0.5, 8)) == delay.Mos(5.04, 0.5, 8)
+    assert delay.drawn_size(delay.Mos(2.0, 0.155, 2)) == delay.Mos(2.0, 0.16, 2)
+    assert delay.drawn_size(delay.Mos(3.0, 0.15, 2)) == delay.Mos(3.0, 0.15, 2)
+
+
+def test_rounding_notes_name_only_the_rounded_devices():
+    sizes = sizes_of("short_folded_sources")
+    sizes.update(MNS=(5.0, 0.5, 8), MNB=(0.63, 0.5, 1), MPW=(2.0, 0.155, 1))
+    notes = CELLS.rounding_notes(sizes)
+    assert [note.split()[0] for note in notes] == ["MNS", "MPW"]

@@ -292,3 +292,9 @@ def test_empty_top_cell(tmp_path):
         magic.device_gds("nfet_01v8", build_dir=build, magic=launcher(tmp_path, "empty_cell.py"),
                          w=0.42, l=0.15)
     assert not build.exists() or not any(build.iterdir())
+
+
+def test_min_allc_is_a_named_draw_option():
+    assert magic.device_name("nfet_01v8", w=1, l=0.15, nf=2, min_allc=0).endswith("_min_allc0")
+    assert magic.device_name("nfet_01v8", w=1, l=0.15, nf=2, min_allc=0.26) == \
+        magic.device_name("nfet_01v8", w=1, l=0.15, nf=2)

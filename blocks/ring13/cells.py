@@ -1,4 +1,5 @@
 import argparse
+import json
 import pathlib
 import sys
 import time
@@ -49,6 +50,19 @@ def write(cell, path):
     cell.layout().write(str(path), options)
 
 
+def rounding_notes(sizes):
+    """One line for each device that the generator draws larger than the table asks."""
+    notes = []
+    for name, size in delay.check_sizes(sizes, sorted(set(sizes))).items():
+        shown = delay.drawn_size(size)
+        if shown != size:
+            notes.append(
+                f"{name} is drawn with W/nf = {shown.finger:g} um and L = {shown.l:g} um, where the table has "
+                f"{size.finger:g} um and {size.l:g} um (the generator centres each finger on the 5 nm grid)"
+            )
+    return notes
+
+
 def build(sizes, gds_dir, device_dir):
     """Check the whole table first, then write one GDS per cell."""
     for _, _, names in CELLS:
@@ -64,19 +78,36 @@ def build(sizes, gds_dir, device_dir):
     return written
 
 
+def read_sizes(path):
+    """A JSON object of [W, L, nf] lists by device name, over the committed table."""
+    try:
+        table = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise delay.SizeError(f"{path}: {error}") from None
+    if not isinstance(table, dict):
+        raise delay.SizeError(f"{path}: expected an object of device sizes")
+    sizes = dict(SIZES)
+    sizes.update(table)
+    return sizes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the GDS of the ring13 leaf cells.")
     parser.add_argument("--gds-dir", default="build/gds")
     parser.add_argument("--device-dir", default="build/devices")
+    parser.add_argument("--sizes", metavar="JSON", help="sizes that replace entries of SIZES, for trial layouts")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
-        written = build(SIZES, args.gds_dir, args.device_dir)
+        sizes = read_sizes(args.sizes) if args.sizes else SIZES
+        written = build(sizes, args.gds_dir, args.device_dir)
     except (delay.SizeError, delay.LayoutError, magic.DeviceError, magic.MagicError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for path, box in written:
         print(f"{path}: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2")
+    for note in rounding_notes(sizes):
+        print(f"note: {note}")
     print(f"done in {time.monotonic() - start:.1f} s")
     return 0
 
