@@ -1,6 +1,6 @@
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' --tcl 'set top_subckt 1'
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
 SCHEMATICS := csinv delay_cell bias_branch
 LAYOUTS := csinv delay_cell
@@ -21,7 +21,7 @@ xschem: $(SCHEMATICS:%=build/xschem/%.spice)
 build/xschem/%.spice: blocks/ring13/%.sch $(RING13_SOURCES)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
-	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@" >&2; exit 1; }
 
 # LAYOUTS
 gds: $(LAYOUTS:%=build/gds/%.gds)

@@ -14,18 +14,18 @@ from pestle import delay, magic, tech
 # DEVICE SIZES
 # W (total), L in um and finger count, exactly as in csinv.sch, delay_cell.sch and bias_branch.sch
 SIZES = {
-    "MPS": (10.0, 0.5, 8),   # stage sources
-    "MNS": (5.0, 0.5, 8),
-    "MPW": (2.0, 0.15, 1),   # stage switches
-    "MNW": (1.0, 0.15, 1),
-    "MPX": (0.84, 0.15, 1),  # cross-coupling
-    "MNX": (0.42, 0.15, 1),
-    "MPT": (2.0, 0.15, 1),   # tap buffers
-    "MNT": (1.0, 0.15, 1),
+    "MPS": (60.0, 0.15, 16),   # stage sources
+    "MNS": (40.0, 0.2, 16),
+    "MPW": (3.0, 0.15, 2),   # stage switches
+    "MNW": (1.5, 0.15, 2),
+    "MPX": (0.42, 0.15, 1),  # cross-coupling
+    "MNX": (0.42, 0.2, 1),
+    "MPT": (2.5, 0.15, 2),   # tap buffers
+    "MNT": (0.42, 0.15, 1),
     "MPC": (0.84, 0.15, 1),  # clock inverters
     "MNC": (0.42, 0.15, 1),
-    "MPB": (1.25, 0.5, 1),   # bias branch, one finger of MPS
-    "MNB": (0.625, 0.5, 1),
+    "MPB": (3.75, 0.15, 1),   # bias branch, one finger of MPS
+    "MNB": (2.5, 0.2, 1),
     "MPD": (8.0, 4.0, 4),    # decoupling of VBP and VCTRL
     "MND": (8.0, 4.0, 4),
 }

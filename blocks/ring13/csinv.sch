@@ -12,9 +12,9 @@ C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=VBP}
 C {devices/iopin.sym} -400 -480 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -450 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPS
-L=0.5
-W=10
-nf=8
+L=0.15
+W=60
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -33,8 +33,8 @@ N 220 -400 250 -400 {lab=VDD}
 C {devices/lab_pin.sym} 250 -400 0 1 {name=l3 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPW
 L=0.15
-W=2
-nf=1
+W=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -49,8 +49,8 @@ N 220 -300 250 -300 {lab=VDD}
 C {devices/lab_pin.sym} 250 -300 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MNW
 L=0.15
-W=1
-nf=1
+W=1.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -64,9 +64,9 @@ spiceprefix=X
 N 220 -200 250 -200 {lab=VSS}
 C {devices/lab_pin.sym} 250 -200 0 1 {name=l5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MNS
-L=0.5
-W=5
-nf=8
+L=0.2
+W=40
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -45,7 +45,7 @@ N 50 -60 50 -30 {lab=VSS}
 C {devices/lab_pin.sym} 50 -30 1 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MPXA
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 350 -500 0 0 {name=l15 lab=OUTA}
 N 420 -500 450 -500 {lab=VDD}
 C {devices/lab_pin.sym} 450 -500 0 1 {name=l16 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -340 0 0 {name=MNXA
-L=0.15
+L=0.2
 W=0.42
 nf=1
 mult=1
@@ -89,7 +89,7 @@ N 420 -340 450 -340 {lab=VSS}
 C {devices/lab_pin.sym} 450 -340 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MPXB
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 550 -500 0 0 {name=l23 lab=OUTB}
 N 620 -500 650 -500 {lab=VDD}
 C {devices/lab_pin.sym} 650 -500 0 1 {name=l24 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -340 0 0 {name=MNXB
-L=0.15
+L=0.2
 W=0.42
 nf=1
 mult=1
@@ -133,8 +133,8 @@ N 620 -340 650 -340 {lab=VSS}
 C {devices/lab_pin.sym} 650 -340 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=MPTA
 L=0.15
-W=2
-nf=1
+W=2.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -155,7 +155,7 @@ N 820 -500 850 -500 {lab=VDD}
 C {devices/lab_pin.sym} 850 -500 0 1 {name=l32 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -340 0 0 {name=MNTA
 L=0.15
-W=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -177,8 +177,8 @@ N 820 -340 850 -340 {lab=VSS}
 C {devices/lab_pin.sym} 850 -340 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MPTB
 L=0.15
-W=2
-nf=1
+W=2.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -199,7 +199,7 @@ N 1020 -500 1050 -500 {lab=VDD}
 C {devices/lab_pin.sym} 1050 -500 0 1 {name=l40 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -340 0 0 {name=MNTB
 L=0.15
-W=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
