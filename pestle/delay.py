@@ -28,6 +28,8 @@ TAP_END = 200           # tap to the left and right edges
 TAP_GAP = 300           # tap to device diffusion
 TRACK = 320
 TRACK_PITCH = 500
+RING_TRACK = 140        # ring node tracks of the delay cell
+RING_PITCH = 600        # ring track centre to the neighbouring bias track centre
 CHANNEL_MARGIN = 350    # gate contact to the nearest track centre
 GATE_WIRE = 170
 DRAIN_WIRE = 290
@@ -44,8 +46,9 @@ ROW_CONTACT_LENGTH = 260
 # Column order of the delay cell, left to right. Cross-coupler B stands left of
 # cross-coupler A because the two rings' node capacitances then come closest. The
 # capacitors on IN and OUT of one ring in the netlist extracted by
-# `signoff run signoff/ring13.toml --only pex` (SIZES as committed) add up to
-# 10.69 fF for ring A and 10.83 fF for ring B, and to 10.91 and 10.49 fF with A first.
+# `signoff run signoff/ring13.toml --only pex` with parasitics = "c" (SIZES as
+# committed) add up to 9.17 fF for ring A and 9.22 fF for ring B, and to 9.36 and
+# 9.01 fF with A first.
 COLUMNS = (
     ("S", "A"), ("W", "A"), ("S", "B"), ("W", "B"),
     ("X", "B"), ("X", "A"),
@@ -290,12 +293,17 @@ class _Builder:
 
     n devices stand on the VSS rail with their diffusions bottom-aligned, p devices
     hang from the VDD rail top-aligned, and every gate contact faces the channel.
+    With hug_channel every gate row lies on the channel edge instead.
     """
 
-    def __init__(self, layout, name, tracks):
+    def __init__(self, layout, name, tracks, pitches=None, widths=None, hug_channel=False):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.track_names = tracks
+        self.pitches = pitches or (TRACK_PITCH,) * (len(tracks) - 1)
+        self.widths = {track: TRACK for track in tracks}
+        self.widths.update(widths or {})
+        self.hug_channel = hug_channel
         self.columns = []
         self.pins = {}
 
@@ -313,12 +321,14 @@ class _Builder:
         pfets = [fp for fp in devices if fp.kind == PFET]
 
         self.n_bottom = TAP_INSET + TAP_HEIGHT + TAP_GAP
-        n_pads = self.n_bottom + max(fp.pads[0].top - fp.diff.bottom for fp in nfets)
-        self.tracks = {
-            name: n_pads + CHANNEL_MARGIN + index * TRACK_PITCH for index, name in enumerate(self.track_names)
-        }
-        p_pads = max(self.tracks.values()) + CHANNEL_MARGIN
-        self.p_top = p_pads + max(fp.diff.top - fp.pads[0].bottom for fp in pfets)
+        self.n_pads = self.n_bottom + max(fp.pads[0].top - fp.diff.bottom for fp in nfets)
+        y = self.n_pads + CHANNEL_MARGIN
+        self.tracks = {}
+        for name, pitch in zip(self.track_names, (0,) + tuple(self.pitches)):
+            y += pitch
+            self.tracks[name] = y
+        self.p_pads = y + CHANNEL_MARGIN
+        self.p_top = self.p_pads + max(fp.diff.top - fp.pads[0].bottom for fp in pfets)
         self.height = self.p_top + TAP_GAP + TAP_HEIGHT + TAP_INSET
 
         placed = []
@@ -338,7 +348,11 @@ class _Builder:
         return placed
 
     def _place(self, fp, x):
-        y = self.n_bottom - fp.diff.bottom if fp.kind == NFET else self.p_top - fp.diff.top
+        # Hugging the channel keeps the gate and drain lines of short devices short.
+        if self.hug_channel:
+            y = self.n_pads - fp.pads[0].top if fp.kind == NFET else self.p_pads - fp.pads[0].bottom
+        else:
+            y = self.n_bottom - fp.diff.bottom if fp.kind == NFET else self.p_top - fp.diff.top
         self.cell.insert(kdb.CellInstArray(fp.cell.cell_index(), kdb.Trans(x, y)))
         return fp.moved(x, y)
 
@@ -459,6 +473,15 @@ class _Builder:
     def drain_via(self, x, track):
         return self.stack(x, self.tracks[track], "met1", "met2")["met2"]
 
+    def overlap(self, first, second):
+        """Middle of the height that two devices' diffusions share, for a strap across both."""
+        bottom = max(first.diff.bottom, second.diff.bottom)
+        top = min(first.diff.top, second.diff.top)
+        via = tech.CUT_RULES["via"]
+        if top - bottom < via.size + 2 * via.enclosure("met1").sides:
+            raise LayoutError(f"{first.name} and {second.name} share too little height for a strap")
+        return _snap((bottom + top) // 2)
+
     def strap(self, stripes, y):
         """met2 strap over the given stripes, one via1 on each."""
         for stripe in stripes:
@@ -467,8 +490,8 @@ class _Builder:
         self.hline("met2", min(xs), max(xs), y, TRACK)
 
     def track(self, name, x1, x2):
-        y = self.tracks[name]
-        box = kdb.Box(x1, y - TRACK // 2, x2, y + TRACK // 2)
+        y, half = self.tracks[name], self.widths[name] // 2
+        box = kdb.Box(x1, y - half, x2, y + half)
         self.box("met2", box)
         return box
 
@@ -476,7 +499,7 @@ class _Builder:
         """met3 pad on an n drain stripe, for a vertical route from outside the cell."""
         stripe = fp.drains[0]
         x = stripe.center().x
-        y = self.n_bottom + min(f.half_finger for column in self.columns for f in column if f.kind == NFET)
+        y = _snap(fp.diff.center().y)
         self.stack(x, y, "met1", "met2")
         # A mirrored neighbour brings its own pad to the shared edge, so keep half the met3 spacing.
         half = PIN_PAD // 2
@@ -514,8 +537,8 @@ class _Builder:
                 self.to_rail(fp, stripe)
         self.gate_bar(source_n, "VCTRL")
         self.gate_bar(source_p, "VBP")
-        y_p = self.p_top - min(source_p.half_finger, switch_p.half_finger)
-        y_n = self.n_bottom + min(source_n.half_finger, switch_n.half_finger)
+        y_p = self.overlap(source_p, switch_p)
+        y_n = self.overlap(source_n, switch_n)
         self.strap(source_p.drains + switch_p.sources, y_p)
         self.strap(source_n.drains + switch_n.sources, y_n)
         x_gate, x_drain = self.inverter(switch_p, switch_n, rails=False)
@@ -574,10 +597,13 @@ def delay_cell(layout, sizes, name="delay_cell", build_dir="build/devices"):
 
     Each ring runs on one met2 track that is cut only at its own stage, so the
     input on the left edge and the output on the right edge share a height and
-    copies placed side by side close the ring by abutment.
+    copies placed side by side close the ring by abutment. The bias lines run
+    between the two ring tracks, so ring A never runs beside ring B.
     """
     fp = _prepare(layout, sizes, DELAY_DEVICES, build_dir)
-    builder = _Builder(layout, name, ("VCTRL", "A", "B", "VBP"))
+    builder = _Builder(layout, name, ("A", "VCTRL", "VBP", "B"),
+                       pitches=(RING_PITCH, TRACK_PITCH, RING_PITCH),
+                       widths={"A": RING_TRACK, "B": RING_TRACK}, hug_channel=True)
     for part, _ in COLUMNS:
         builder.column(fp[f"MP{part}"], fp[f"MN{part}"], align="centre" if part == "S" else "drain")
     placed = dict(zip(COLUMNS, builder.plan()))
@@ -610,9 +636,9 @@ def delay_cell(layout, sizes, name="delay_cell", build_dir="build/devices"):
         landing, via = stage[ring]
         builder.track(ring, 0, landing.right)
         builder.track(ring, via.left, width)
-        y = builder.tracks[ring]
-        builder.pin(f"IN{ring}", "met2", kdb.Box(0, y - TRACK // 2, PIN_LENGTH, y + TRACK // 2))
-        builder.pin(f"OUT{ring}", "met2", kdb.Box(width - PIN_LENGTH, y - TRACK // 2, width, y + TRACK // 2))
+        y, half = builder.tracks[ring], RING_TRACK // 2
+        builder.pin(f"IN{ring}", "met2", kdb.Box(0, y - half, PIN_LENGTH, y + half))
+        builder.pin(f"OUT{ring}", "met2", kdb.Box(width - PIN_LENGTH, y - half, width, y + half))
     return builder.cell, builder.pins
 
 

@@ -197,6 +197,24 @@ def test_ring_outputs_meet_next_inputs(drawn):
     assert pins["OUTA"][1].bottom != pins["OUTB"][1].bottom
 
 
+def test_bias_lines_run_between_the_rings(drawn):
+    _, pins = drawn["delay_cell"]
+    low, high = sorted((pins["INA"][1].center().y, pins["INB"][1].center().y))
+    for net in ("VCTRL", "VBP"):
+        assert low < pins[net][1].center().y < high, f"{net} does not separate the ring tracks"
+
+
+def test_ring_tracks_have_no_other_ring_beside_them(committed):
+    cell, pins = committed["delay_cell"]
+    metal = flat_region(cell, "met2")
+    width = cell.bbox().width()
+    for ring, other in (("A", "B"), ("B", "A")):
+        track = pins[f"IN{ring}"][1]
+        band = kdb.Region(kdb.Box(0, track.bottom - 1000, width, track.top + 1000))
+        neighbours = (metal & band).interacting(kdb.Region(pins[f"IN{other}"][1]))
+        assert neighbours.is_empty(), f"ring {other} runs within 1 um of ring {ring}"
+
+
 def test_tap_pads_have_their_own_columns(drawn):
     _, pins = drawn["delay_cell"]
     pads = [pins[name][1] for name in ("TAPA", "TAPB", "CKA", "CKB")]
