@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ring13 and its charge pump was reviewed twice before design work. The first table holds the findings on the plan (R1 to R12), the second the cases from the second reading of the plan (S1 to S4), and the third the findings of one fresh review of the changes that S1 to S4 made to the plan (C1 to C7), which saw only the specification and the plan with its changes. Where the covering run belongs to later work, the pending row that stands for it is named.
+The plan of ring13 and its charge pump was reviewed twice before design work. The first table holds the findings on the plan (R1 to R12), the second the cases from the second reading of the plan (S1 to S4), the third the findings of one fresh review of the changes that S1 to S4 made to the plan (C1 to C7), which saw only the specification and the plan with its changes, and the last the failing cases that the first extraction of the delay cell showed (E1 and E2). Where the covering run belongs to later work, the pending row that stands for it is named.
 
 Findings on the plan
 --------------------
@@ -156,3 +156,26 @@ Review of the plan changes
      - low
      - Counted in the study, whose mismatch run has the clock inverters in it.
      - Delay-cell study, mismatch run; then ring13:spec:spacing_mc (pending).
+
+Findings from the first extraction
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The first delay-cell layout carried about 14.5 fF of wiring on each ring node where the study assumed 3 fF, because the two rings' tracks ran side by side across the 27 um cell. A ring of 13 C-extracted cells ran at 257 MHz (239 MHz with resistance) where the schematic ring ran at 540 MHz (tt, 27 C, VCTRL = 0.80 V).
+     - high
+     - VCTRL and VBP now run between the two ring tracks, the ring tracks are narrow and every device sits against the channel, which gives 9.2 fF per node and 341 MHz. The rest of the gap (a narrower cell with folded sources, and sizes chosen with the extracted capacitance) is ring13 work.
+     - Extraction section of the delay-cell study; then ring13:spec:lock_vctrl at ss_hot after extraction (pending).
+   * - E2
+     - The extracted ring simulates far slower than the CI budget assumed (1.5 s of CPU per ns): 22 s per ns with capacitance only and about 210 s per ns with resistance, against 3.1 s per ns for the schematic, because every finger becomes its own device and the resistor network adds about 2000 resistors per cell.
+     - high
+     - None yet. The lock, mismatch and jitter benches are redesigned against the measured rates before they are written, for example with a netlist of our own that merges parallel fingers and reduces the resistor network while keeping Magic's capacitance, which signoff accepts when it matches the schematic.
+     - Extraction section of the delay-cell study; then ring13:spec:lock_vctrl, spacing_mc and jitter (pending).
