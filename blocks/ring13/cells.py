@@ -16,13 +16,13 @@ from pestle import delay, magic, tech
 SIZES = {
     "MPS": (60.0, 0.15, 16),   # stage sources
     "MNS": (40.0, 0.2, 16),
-    "MPW": (3.0, 0.15, 2),   # stage switches
-    "MNW": (1.5, 0.15, 2),
+    "MPW": (2.75, 0.15, 2),   # stage switches
+    "MNW": (2.0, 0.15, 2),
     "MPX": (0.42, 0.15, 1),  # cross-coupling
     "MNX": (0.42, 0.2, 1),
-    "MPT": (2.5, 0.15, 2),   # tap buffers
+    "MPT": (2.25, 0.15, 2),   # tap buffers
     "MNT": (0.42, 0.15, 1),
-    "MPC": (0.84, 0.15, 1),  # clock inverters
+    "MPC": (0.42, 0.15, 1),  # clock inverters
     "MNC": (0.42, 0.15, 1),
     "MPB": (3.75, 0.15, 1),   # bias branch, one finger of MPS
     "MNB": (2.5, 0.2, 1),

@@ -133,7 +133,7 @@ N 620 -340 650 -340 {lab=VSS}
 C {devices/lab_pin.sym} 650 -340 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=MPTA
 L=0.15
-W=2.5
+W=2.25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -177,7 +177,7 @@ N 820 -340 850 -340 {lab=VSS}
 C {devices/lab_pin.sym} 850 -340 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MPTB
 L=0.15
-W=2.5
+W=2.25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -221,7 +221,7 @@ N 1020 -340 1050 -340 {lab=VSS}
 C {devices/lab_pin.sym} 1050 -340 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MPCA
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -265,7 +265,7 @@ N 1220 -340 1250 -340 {lab=VSS}
 C {devices/lab_pin.sym} 1250 -340 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -500 0 0 {name=MPCB
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
