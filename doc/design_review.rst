@@ -170,12 +170,12 @@ Findings from the first extraction
      - fix
      - covered by
    * - E1
-     - The first delay-cell layout carried about 14.5 fF of wiring on each ring node where the study assumed 3 fF, because the two rings' tracks ran side by side across the 27 um cell. A ring of 13 C-extracted cells ran at 257 MHz (239 MHz with resistance) where the schematic ring ran at 540 MHz (tt, 27 C, VCTRL = 0.80 V).
+     - The first delay-cell layout carried about 14.5 fF of wiring on each ring node where the study assumed 3 fF, because the two rings' tracks ran side by side across the 27 um cell. A ring of 13 C-extracted cells ran at 257 MHz (239 MHz with resistance) where the schematic ring ran at 540 MHz (tt, 27 C, VCTRL = 0.80 V, study sizes of the third attempt).
      - high
-     - VCTRL and VBP now run between the two ring tracks, the ring tracks are narrow and every device sits against the channel, which gives 9.2 fF per node and 341 MHz. The rest of the gap (a narrower cell with folded sources, and sizes chosen with the extracted capacitance) is ring13 work.
+     - VCTRL and VBP now run between the two ring tracks, the ring tracks are narrow and every device sits against the channel, which gives 9.2 fF per node. With the chosen sizes a ring of C-extracted cells still runs at 311 MHz where the schematic runs at 499 MHz (tt, 0.78 V), and reaches only 437 MHz at 1.4 V, ss 85 C, so it would not lock there. A narrower cell with folded sources and sizes chosen with the extracted capacitance are ring13 work.
      - Extraction section of the delay-cell study; then ring13:spec:lock_vctrl at ss_hot after extraction (pending).
    * - E2
-     - The extracted ring simulates far slower than the CI budget assumed (1.5 s of CPU per ns): 22 s per ns with capacitance only and about 210 s per ns with resistance, against 3.1 s per ns for the schematic, because every finger becomes its own device and the resistor network adds about 2000 resistors per cell.
+     - The extracted ring simulates far slower than the CI budget assumed (1.5 s of CPU per ns): 21.6 s per ns with capacitance only and 245 s per ns with resistance, against 2.6 s per ns for the schematic, because every finger becomes its own device and the resistor network adds about 2000 resistors per cell.
      - high
-     - None yet. The lock, mismatch and jitter benches are redesigned against the measured rates before they are written, for example with a netlist of our own that merges parallel fingers and reduces the resistor network while keeping Magic's capacitance, which signoff accepts when it matches the schematic.
+     - None yet. The lock, mismatch and jitter benches are planned against the measured rates before they are written, for example with a netlist of our own that merges parallel fingers and reduces the resistor network while keeping Magic's capacitance, which signoff accepts when it matches the schematic.
      - Extraction section of the delay-cell study; then ring13:spec:lock_vctrl, spacing_mc and jitter (pending).

@@ -1,0 +1,89 @@
+* ring13 single-ended baseline at schematic level, $title
+
+.lib $lib $corner
+.include $cells/delay_cell.spice
+.include $cells/bias_branch.spice
+.temp $temp
+.options $options
+
+* TAP BUFFER AND CLOCK INVERTER, SIZED AS IN delay_cell
+.subckt tap_line IN TAP CK VDD VSS
+XMPT TAP IN VDD VDD sky130_fd_pr__pfet_01v8 $tap_p
+XMNT TAP IN VSS VSS sky130_fd_pr__nfet_01v8 $tap_n
+XMPC CK TAP VDD VDD sky130_fd_pr__pfet_01v8 $clock_p
+XMNC CK TAP VSS VSS sky130_fd_pr__nfet_01v8 $clock_n
+.ends
+
+* SUPPLY AND CONTROL
+VDD VDD 0 1.8
+VCTRL VCTRL 0 $vctrl
+XBIAS VCTRL VBP VDD 0 bias_branch
+
+* RING, STAGE 12 FEEDS STAGE 0
+XS0 NA12 NA0 VCTRL VBP VDD 0 csinv
+XS1 NA0 NA1 VCTRL VBP VDD 0 csinv
+XS2 NA1 NA2 VCTRL VBP VDD 0 csinv
+XS3 NA2 NA3 VCTRL VBP VDD 0 csinv
+XS4 NA3 NA4 VCTRL VBP VDD 0 csinv
+XS5 NA4 NA5 VCTRL VBP VDD 0 csinv
+XS6 NA5 NA6 VCTRL VBP VDD 0 csinv
+XS7 NA6 NA7 VCTRL VBP VDD 0 csinv
+XS8 NA7 NA8 VCTRL VBP VDD 0 csinv
+XS9 NA8 NA9 VCTRL VBP VDD 0 csinv
+XS10 NA9 NA10 VCTRL VBP VDD 0 csinv
+XS11 NA10 NA11 VCTRL VBP VDD 0 csinv
+XS12 NA11 NA12 VCTRL VBP VDD 0 csinv
+
+* TAP LINES
+XT0 NA0 TAP0 CK0 VDD 0 tap_line
+XT1 NA1 TAP1 CK1 VDD 0 tap_line
+XT2 NA2 TAP2 CK2 VDD 0 tap_line
+XT3 NA3 TAP3 CK3 VDD 0 tap_line
+XT4 NA4 TAP4 CK4 VDD 0 tap_line
+XT5 NA5 TAP5 CK5 VDD 0 tap_line
+XT6 NA6 TAP6 CK6 VDD 0 tap_line
+XT7 NA7 TAP7 CK7 VDD 0 tap_line
+XT8 NA8 TAP8 CK8 VDD 0 tap_line
+XT9 NA9 TAP9 CK9 VDD 0 tap_line
+XT10 NA10 TAP10 CK10 VDD 0 tap_line
+XT11 NA11 TAP11 CK11 VDD 0 tap_line
+XT12 NA12 TAP12 CK12 VDD 0 tap_line
+
+* RING NODE WIRING AND TAP LOADS
+CWA0 NA0 0 3f
+CWA1 NA1 0 3f
+CWA2 NA2 0 3f
+CWA3 NA3 0 3f
+CWA4 NA4 0 3f
+CWA5 NA5 0 3f
+CWA6 NA6 0 3f
+CWA7 NA7 0 3f
+CWA8 NA8 0 3f
+CWA9 NA9 0 3f
+CWA10 NA10 0 3f
+CWA11 NA11 0 3f
+CWA12 NA12 0 3f
+CTA0 TAP0 0 24f
+CTA1 TAP1 0 24f
+CTA2 TAP2 0 24f
+CTA3 TAP3 0 24f
+CTA4 TAP4 0 24f
+CTA5 TAP5 0 24f
+CTA6 TAP6 0 24f
+CTA7 TAP7 0 24f
+CTA8 TAP8 0 24f
+CTA9 TAP9 0 24f
+CTA10 TAP10 0 24f
+CTA11 TAP11 0 24f
+CTA12 TAP12 0 24f
+
+* INITIAL STATE
+$initial
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran $step $tstop $tstart $step
+wrdata $waves $vectors
+.endc
+.end

@@ -4,7 +4,7 @@ These changes to the plan of ring13 and its charge pump follow the second readin
 
 ## PLL clock output of ring13
 
-The PLL divider takes its clock from ring13. A flip-flop hung directly on a tap line would add about 1.7 fF to that line alone and move its edge by about 5 ps, so the divider gets a buffered copy instead. Every tap line drives one identical minimum inverter (nfet 0.42/0.15 um, pfet 0.84/0.15 um), drawn inside the delay cell, so all 26 lines carry the same load. In ring13 the inverter on TAP0 drives a new port, PLLCLK, and the other 25 are dummies whose outputs stay open. The divider and its wiring load only the inverter's output, which couples back into TAP0 through the inverter's gate-drain capacitance alone. That coupling moves the TAP0 edge by 0.13 ps at most over the three corners, so the systematic budget gets a line of 0.15 ps for it.
+The PLL divider takes its clock from ring13. A flip-flop hung directly on a tap line would add about 1.7 fF to that line alone and move its edge by about 5 ps, so the divider gets a buffered copy instead. Every tap line drives one identical minimum inverter (nfet and pfet both 0.42/0.15 um), drawn inside the delay cell, so all 26 lines carry the same load. In ring13 the inverter on TAP0 drives a new port, PLLCLK, and the other 25 are dummies whose outputs stay open. The divider and its wiring load only the inverter's output, which couples back into TAP0 through the inverter's gate-drain capacitance alone. That coupling moves the TAP0 edge by 0.13 ps at most over the three corners, so the systematic budget gets a line of 0.15 ps for it.
 
 The 26 inverters cost about 2.4 uA each and the loaded one about 5 to 19 uA more, about 66 to 80 uA in all at tt, and every supply-current figure of the study includes them. If the supply-current row cannot be met with them, the fallback is to drop the 25 dummies and draw the TAP0 route about 1.5 fF lighter, which the inverter's input capacitance replaces to within about 0.15 ps over corners; that is confirmed after extraction before it is adopted.
 
