@@ -34,7 +34,7 @@ Findings on the plan
      - The loop filter sized for 0.8 GHz/V puts the crossover at 5.9 MHz and the phase margin at 22 degrees with the real gain of 1.5 to 2.7 GHz/V.
      - medium
      - Size R, C1 and C2 from the extracted gain over nine cases, counting the VCTRL decoupling of ring13 in C2.
-     - Gain at lock in the delay-cell study; cp:spec:up_current and study:cp_ripple (pending).
+     - Gain at lock in the delay-cell study (1.96 to 3.82 GHz/V over nine cases); cp:spec:up_current and study:cp_ripple (pending).
    * - R5
      - A secant lock search steps to a dead ring (0.22 V at ff -40 C), the measure fails and five rows lose their figure.
      - medium
@@ -58,7 +58,7 @@ Findings on the plan
    * - R9
      - A 1:1 bias branch draws 0.30 to 0.37 mA, a quarter of the current budget, and the ring draws up to 1.31 mA.
      - high
-     - Bias branch as one finger of a 1:8 mirror, with the current judged at all nine cases.
+     - Bias branch as one finger of the stage sources, with the current judged at all nine cases. With the study's 16-finger sources that is a 1:16 mirror, and the worst case is 1.198 mA at ff 85 C.
      - Delay-cell study, current column; then ring13:spec:supply_current (pending).
    * - R10
      - The CI budget was about 128 core-minutes, 64 minutes on two cores.
@@ -140,7 +140,7 @@ Review of the plan changes
      - The latched start-up check named no pattern, ramp or run length, a harmonic mode can live for about 15 ns before it collapses, and patterns of seven or more edges were left out.
      - medium
      - The most evenly spaced pattern of each edge count from three to thirteen, with the ramp and run length stated and a pass only when the mode has collapsed within the run.
-     - Delay-cell study, start-up section; then the lock bench (pending with ring13:spec:lock_vctrl).
+     - Delay-cell study, start-up section, for three and five edges at tt, ss 85 C and ff -40 C. Seven to thirteen edges were not run yet and go with the lock bench (pending with ring13:spec:lock_vctrl).
    * - C5
      - The plan still said that IBIAS is sunk by an external reference, against the specification and the change.
      - medium

@@ -72,7 +72,7 @@ def netlist(schematics, out):
         done = subprocess.run(command, cwd=schematics.resolve().parents[1], capture_output=True, text=True)
         if done.returncode != 0 or not target.exists():
             raise SystemExit(f"xschem failed on {cell}: {done.stderr.strip()}")
-        if f".subckt {cell} " not in target.read_text():
+        if not re.search(rf"^\.subckt {cell} ", target.read_text(), re.M):
             raise SystemExit(f"{target} holds no .subckt {cell}")
     return out
 

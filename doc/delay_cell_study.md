@@ -24,13 +24,13 @@ Device sizes are in the schematics blocks/ring13/csinv.sch, delay_cell.sch and b
 | bias_branch | MPD | VBP decoupling to VDD | 8 | 4 | 4 |
 | bias_branch | MND | VCTRL decoupling to VSS | 8 | 4 | 4 |
 
-The stage sources are much larger than the plan's 10/5 um. With the kit symbols' junction areas and 3 fF of wiring, 10/5 um sources could not reach 500 MHz below 1.4 V at tt (attempt 1), and the frequency at VCTRL = 1.4 V, ss, 85 C is set mostly by the switches once the sources are this large. MNS is 0.2 um long because its threshold mismatch sets the frequency of its stage at the low overdrive of lock (VCTRL is 0.71 to 0.86 V). The switches carry most of the ring-node capacitance that the next stage sees, so they are the pair traded between frequency headroom and supply current.
+The stage sources are much larger than the plan's 10/5 um. With the kit symbols' junction areas and 3 fF of wiring, 10/5 um sources did not reach 500 MHz at tt even at VCTRL = 1.8 V (attempt 1), and the frequency at VCTRL = 1.4 V, ss, 85 C is set mostly by the switches once the sources are this large. MNS is 0.2 um long because its threshold mismatch sets the frequency of its stage at the low overdrive of lock (VCTRL is 0.71 to 0.86 V). The switches carry most of the ring-node capacitance that the next stage sees, so they are the pair traded between frequency headroom and supply current.
 
-MPB and MNB are one finger of MPS and of MNS (3.75 um and 2.5 um), so the branch is one finger of a 1:16 mirror. Its current at lock is about 20 uA. A 1:8 branch would draw twice that.
+MPB and MNB are one finger of MPS and of MNS (3.75 um and 2.5 um), so the branch is one finger of a 1:16 mirror. Its current at lock is about 25 uA. A 1:8 branch would draw twice that.
 
 The tap buffers use only their PMOS in the rising tap edge that the readout uses, and that PMOS is the largest single source of random spacing error, so it is kept at 2.25 um. The buffer NMOS only resets the line and is at minimum width.
 
-The clock inverter PMOS is 0.42 um instead of the agreed 0.84 um. With 0.84 um the 26 clock inverters drew 0.045 mA at ff, 85 C (0.027 mA at tt), mostly crowbar current on the slow tap edges, and the halved PMOS saves about 0.03 mA at ff, 85 C, which attempt 5 needs. Every tap line still carries one identical clock inverter.
+The clock inverter PMOS is 0.42 um instead of the agreed 0.84 um. With 0.84 um the 26 clock inverters drew 0.045 mA at ff, 85 C (0.027 mA at tt) in scratch runs with split supplies, and the halved PMOS saved about 0.03 mA at ff, 85 C, which attempt 5 needs. Every tap line still carries one identical clock inverter.
 
 The cross-coupled inverters are at minimum width. Stronger coupling slows the ring near lock, because the starved stage has to overturn the latch, and raises the crowbar current. A longer NMOS (0.2 um) halves its large threshold mismatch at small width.
 
@@ -44,7 +44,7 @@ The driver blocks/ring13/study/study.py netlists the three cells with xschem (to
 - The supply current is the mean of the VDD source current (bias branch included) over the last two whole periods.
 - The lock search starts from plus and minus 30 mV around a seed voltage (the previous run's table, or 1.0 V), widens by 0.1 V while 500 MHz is outside the bracket, and then takes secant steps, bisecting whenever a step leaves the bracket or uses a point without oscillation. A transient with fewer than two TAP0 periods after settling counts as 0 Hz. It stops within 0.5 MHz of 500 MHz or after 12 transients. The gain is the slope between the nearest points below and above 500 MHz.
 
-Two settings matter more than they appear to. The kit's models need `set ngbehavior=hsa` (the driver writes it into a .spiceinit in every run folder). Without it a multi-finger device is binned on its total width and draws about 1/nf of its current, so our first runs of 8-finger sources were about eight times too weak. The kit symbols also write nrd = nrs = 0.29/W, about twice the model's own default of 0.14/W, and the model multiplies them by a fitted sheet resistance of about 1.5 to 1.7 kOhm for the PMOS. At ss, 85 C, 1.4 V this alone slowed attempt 3 from 663 MHz to 622 MHz. An extracted netlist that carries only areas and perimeters will therefore run faster than these schematic runs.
+Two settings matter more than they appear to. The kit's models need `set ngbehavior=hsa` (the driver writes it into a .spiceinit in every run folder). Without it a multi-finger device draws about 1/nf of its current (an 8-finger NMOS drew 48 uA where one finger of the same total width drew 425 uA), so our first ring runs were far too slow. The kit symbols also write nrd = nrs = 0.29/W, about twice the model's own default of 0.14/W, and the model multiplies them by a fitted sheet resistance of about 1.5 to 1.7 kOhm for the PMOS. At ss, 85 C, 1.4 V this alone slowed attempt 3 from 663 MHz to 622 MHz. An extracted netlist that carries only areas and perimeters will therefore run faster than these schematic runs.
 
 VBP settles slowly. Starting from the operating point, the mean of VBP under oscillation moves by a few mV with a time constant of about 8 ns (tt, lock), and the period shrinks by about 1.5 % from the first to the last period of the run. Taking T from the period that holds the measured edges keeps this drift out of the spacing error (it leaves 0.01 to 0.05 ps). The frequency read at 18 ns is still about 0.3 % (1.7 MHz) below its settled value, so the lock voltages in this study are a few mV high for a fully settled ring. A mean over the last two periods had put up to 0.55 ps of false error into the wrap-around spacing.
 
@@ -65,7 +65,7 @@ Command: `python3 blocks/ring13/study/study.py corners headroom mismatch --sizes
 | ff, 85 C | 0.7080 | 3.35 | 499.67 | 1.198 | +0.044 |
 
 - The systematic spacing error is under 0.05 ps at every case (target 2 ps). What remains is the VBP drift during the measured period.
-- The supply current is highest at ff, 85 C, not at ff, -40 C, because crowbar current in the cross-coupled inverters, tap buffers and clock inverters grows at the fast hot corner. The worst case is 1.198 mA against 1.2 mA.
+- The supply current is highest at ff, 85 C, not at ff, -40 C. Scratch runs with split supplies showed the stages, the cross-coupled inverters and the clock inverters each drawing more there than at ff, -40 C, while the tap buffers drew the same. The worst case is 1.198 mA against 1.2 mA.
 - At VCTRL = 1.4 V, ss, 85 C the ring runs at 657.1 MHz (target 650 MHz).
 - Lock lies between 0.708 V and 0.863 V. The gain at lock is 1.96 to 3.82 GHz/V, above the 2.7 GHz/V that the loop filter plan assumed, because the large sources run at small overdrive.
 
@@ -79,7 +79,7 @@ Before the samples, the lock search ran on the same netlist with the tt models a
 
 The target is 9.6 ps. The samples spread in frequency by 17.2 MHz (1 sigma, 461.6 to 536.4 MHz), about twice the 9 MHz the plan assumed, because the single bias finger sets VBP for every stage. The supply current follows the frequency (1.088 to 1.228 mA), so a sample's current is not a lock figure.
 
-To find where the random error comes from, we shifted the gate of one device of one stage by 10 mV (one run per device type, attempt 3 and attempt 5 sizes near lock) and combined the edge shifts with the threshold sigma of the kit's mismatch model. For attempt 5 this estimate gives 2.6 ps per spacing, with the tap-buffer PMOS the largest term (1.9 ps), then the NMOS switch (1.1 ps), the cross-coupled NMOS (0.8 ps), the NMOS source (0.8 ps) and the PMOS source (0.65 ps). The scratch scripts for this estimate are not part of the study driver, so the 40-sample run is the figure.
+To find where the random error comes from, we shifted the gate of one device of stage 3 by 10 mV (one run per device type, attempt 5 sizes at VCTRL = 0.78 V, tt) and combined the shifts of the 26 spacings with the threshold sigma of the kit's mismatch model for that device. The estimate is 2.40 ps per spacing. The largest terms are the tap-buffer PMOS (1.64 ps), the NMOS switch (1.08 ps), the cross-coupled NMOS (0.77 ps), the NMOS source (0.70 ps) and the PMOS source (0.65 ps). The clock inverters and the tap-buffer NMOS add under 0.2 ps. The scratch deck for this estimate is not part of the study driver, so the 40-sample run is the figure.
 
 ## Single-ended baseline
 
@@ -139,12 +139,39 @@ Between 1 ps and 5 ps the spacing error moves by 0.010 ps at tt and 0.016 ps on 
 
 Every attempt used the set-up above. Attempts 1 and 2 ran only tt, ss at 85 C and ff at -40 C (`--cases short`). Each row's command is `python3 blocks/ring13/study/study.py <studies> --sizes blocks/ring13/study/attempts/attemptN.csv --build build/study/attemptN --results blocks/ring13/study/results/attemptN`.
 
-ATTEMPTS_SECTION
+| attempt | sizes, PMOS/NMOS width in um (L 0.15 unless given) | cases run | lock VCTRL at tt (V) | highest supply current (mA) | f at 1.4 V, ss, 85 C (MHz) | mismatch, mean + 3 sigma (ps) | outcome |
+|---|---|---|---|---|---|---|---|
+| 1 | plan start: sources 10/5 (nf 8), switches 2/1, cross-coupled 0.84/0.42, tap buffer 2/1, clock 0.84/0.42, bias 1:8 | 3 | no lock (460 MHz at 1.8 V) | 1.231 (ff, -40 C, locked at 1.256 V) | 378.1 | not run | fails lock at tt and ss, 85 C |
+| 2 | sources 60/30 (nf 12), switches 3/1.5 (nf 2), cross-coupled 0.42/0.42, tap buffer 2/0.5, clock 0.84/0.42, bias 1:12 | 3 | 0.7849 | 1.174 (ff, -40 C) | 645.0 | 10.54 | fails mismatch and headroom |
+| 3 | sources 60/40 (NMOS L 0.2, nf 16), switches 3/1.5, cross-coupled 0.42/0.42 (NMOS L 0.2), tap buffer 2.5 (nf 2)/0.42, clock 0.84/0.42, bias 1:16 | 9 | 0.7850 | 1.225 (ff, 85 C) | 621.8 | 9.02 | fails current and headroom |
+| 4 | as 3, NMOS switch 2 um, clock PMOS 0.42 um | 9 | 0.7821 | 1.220 (ff, 85 C) | 665.4 | 8.29 | fails current at ff, 85 C |
+| 5 | as 4, PMOS switch 2.75 um, tap-buffer PMOS 2.25 um | 9 | 0.7798 | 1.198 (ff, 85 C) | 657.1 | 8.69 | meets every target (chosen) |
+
+Attempt 1 ran `corners headroom --cases short`, attempt 2 `corners headroom mismatch --cases short`, attempts 3 to 5 `corners headroom mismatch`. Lock searches of attempts 4 and 5 were seeded with the previous attempt's table, those of attempt 2 with voltages from scratch runs. Attempt 2 met the current at the three cases run, which does not cover ff at 85 C.
+
+Between attempts we used short runs of a scratch ring deck to see which device moves which row. Larger sources raise the frequency at lock but hardly at 1.4 V, where the NMOS and PMOS switches set it (0.5 um more NMOS switch gave about 45 MHz at ss, 85 C, 1.4 V, 0.5 um more PMOS switch about 20 MHz). Every 0.5 um of switch or buffer width added on a ring node costs about 0.02 mA at lock. The attempts moved width from the tap buffer and the PMOS switch into the NMOS switch and halved the clock PMOS until all three rows fitted.
+
+## Extracted cell
+
+The delay cell of blocks/ring13/cells.py, drawn with the chosen sizes, passes DRC, LVS and PEX (`make build` and `signoff run signoff/ring13.toml --only drc,lvs,pex`). We put its extracted netlist in place of the schematic cell in the same 13-stage ring deck (the 3 fF per ring node stays in the deck and now stands for the hops between cells) and ran one 18 ns transient per case. The capacitance-only netlist came from a copy of the configuration with `parasitics = "c"`, the RC netlist from the project's own configuration.
+
+| netlist | case | f (MHz) | supply current (mA) | CPU per ns of transient (s) |
+|---|---|---|---|---|
+| schematic | tt, 27 C, VCTRL = 0.7798 V | 498.9 | 1.141 | 2.6 |
+| extracted, C only | tt, 27 C, VCTRL = 0.7798 V | 311.2 | 0.957 | 21.6 |
+| extracted, C only | ss, 85 C, VCTRL = 1.4 V | 436.7 | 1.630 | 21.1 |
+| extracted, RC | tt, 27 C, VCTRL = 0.7798 V (2 ns run) | | | 245 |
+
+The frequencies are taken from the rising TAP0 crossings after 5 ns, because the study's measure needs two periods after 10 ns. The CPU figures are user plus system time of one ngspice thread on a loaded 8-core machine.
+
+- The extracted cell carries 9.2 fF of wiring on a ring node (OUTA + INA 9.17 fF, OUTB + INB 9.29 fF), where the study assumed 3 fF. The first layout had 14.5 fF with the two rings' tracks side by side; VCTRL and VBP now run between them.
+- A ring of extracted cells runs at about 62 % of the schematic frequency at tt and reaches only 437 MHz at 1.4 V, ss, 85 C, so it would not lock there. The schematic margin (657 MHz) does not survive extraction, and the ring13 work must narrow the cell (folded sources) and size the stages against the extracted capacitance, with the current row as the limit.
+- The extracted netlist simulates 8 times slower than the schematic with capacitance only and about 95 times slower with resistance, because every finger becomes its own device and about 2000 resistors are added per cell. The CI budget of the plan assumed 1.5 s per ns, so the benches of ring13 must be planned against these rates.
 
 ## Open points
 
-- Margins are small. The worst supply current is 1.198 mA and the headroom 657 MHz. The first extraction of the delay cell found about 9.2 fF of wiring per ring node instead of the 3 fF assumed here, which will break both rows unless the layout shrinks the ring-node wiring.
+- Margins are small. The worst supply current is 1.198 mA and the headroom 657 MHz. One more fF of wiring on every ring node (4 fF instead of 3 fF) lowered the frequency at 1.4 V, ss, 85 C from 657.1 to 621.7 MHz and the tt frequency at the tt lock voltage from 500.0 to 467.0 MHz, and adds about 23 uA at lock (26 nodes at 1.8 V and 500 MHz). With the 9.2 fF per node of the first delay-cell extraction the frequency at 1.4 V, ss, 85 C was 485.9 MHz, so ss at 85 C would not lock. These runs were the attempt 5 decks with the wiring capacitors edited by hand, not study.py runs.
 - The gain at lock reaches 3.8 GHz/V (ff, -40 C). The loop filter must be sized for it.
-- VBP settles with a time constant of about 8 ns near lock, and from VDD at power-up it takes tens of ns. A bench that reads the frequency within about 20 ns sees a period that is still shrinking (0.3 % at 18 ns), and the 8 ns transients of the planned lock bench would read about 1 % low. A 1:8 bias branch would halve the time constant for about 20 uA more.
+- VBP settles with a time constant of about 8 ns near lock, and from VDD at power-up it takes tens of ns. A bench that reads the frequency within about 20 ns sees a period that is still shrinking (0.3 % at 18 ns), and the 8 ns transients of the planned lock bench would read about 1 % low. A 1:8 branch would draw about 25 uA more and should roughly halve the time constant, which was not run.
 - The mismatch samples spread by 17 MHz (1 sigma). The mismatch bench does not relock, so each sample's error is scaled by up to 7 % in period. A larger bias finger would narrow the spread at the cost of bias current.
-- The kit symbols' nrd and nrs make the schematic slower than an extracted netlist that carries only areas and perimeters, by about 6 % at ss, 85 C, 1.4 V.
+- The kit symbols' nrd and nrs make the schematic slower than a netlist that carries only areas and perimeters. With nrd and nrs removed from the attempt 5 cell netlists (by hand, one run) the ring ran at 701.7 MHz at 1.4 V, ss, 85 C instead of 657.1 MHz.

@@ -16,6 +16,10 @@ PLLCLK swings opposite to TAP0 and must not run beside a ring node or a tap rout
 
 The delay cell therefore has the ports INA, INB, OUTA, OUTB, TAPA, TAPB, CKA, CKB, VCTRL, VBP, VDD and VSS, and every bench of ring13 loads PLLCLK with a divider input.
 
+## Bias branch ratio
+
+The delay-cell study grew the stage sources to 60 um (PMOS) and 40 um (NMOS) in 16 fingers. The bias branch stays one finger of each, which makes it one finger of a 1:16 mirror instead of 1:8. It draws about 25 uA at lock, and a 1:8 branch would draw about 25 uA more. The price is a slower VBP (a time constant of about 8 ns near lock) and a wider frequency spread between mismatch samples (17 MHz, 1 sigma).
+
 ## Start-up from latched patterns
 
 At power-up VCTRL starts near 0 V, the starved stages are off and the cross-coupled inverters can latch each A/B pair in any state. A ring that starts with three or five edges can lock at 500 MHz with the wrong tap order. The study therefore starts from latched patterns with VCTRL ramped up from 0 V, and requires the single-edge mode in tap order at tt, ss 85 C and ff -40 C. Each pattern is the most evenly spaced one for its edge count (three and five edges first, then seven to thirteen), the ramp and the run length are stated with each result, and a pattern passes when the spread of its edge gaps decays to the single-edge mode within the run. A harmonic mode can live for tens of ns before it collapses, so a short run is never read as a persistent mode. After extraction the lock bench repeats the slowest-dying pattern, and its cost is counted in the CI budget. If a pattern persists, a start device that forces a single-edge pattern is added to the ring.
