@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ring13 and its charge pump was reviewed twice before design work. The first table holds the findings on the plan (R1 to R12), the second the cases from the second reading of the plan (S1 to S4), the third the findings of one fresh review of the changes that S1 to S4 made to the plan (C1 to C7), which saw only the specification and the plan with its changes, and the last the failing cases that the first extraction of the delay cell showed (E1 and E2). Where the covering run belongs to later work, the pending row that stands for it is named.
+The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), and E1 and E2 from the first extraction of the delay cell. Where the covering run belongs to later work, the pending row that stands for it is named.
 
 Findings on the plan
 --------------------

@@ -100,13 +100,12 @@ def _as_mos(name, value):
 
 
 def _nm(name, what, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise SizeError(f"{name}: {what} must be a number in um, not {value!r}")
-    exact = float(value) * 1000.0
-    nm = round(exact)
-    if abs(exact - nm) > 1e-6 or nm % tech.GRID_NM:
-        raise SizeError(f"{name}: {what} = {value} um is off the {tech.GRID_NM} nm grid")
-    return nm
+    try:
+        return wiring.to_nm(value, what)
+    except wiring.GridError:
+        raise SizeError(f"{name}: {what} = {value} um is off the {tech.GRID_NM} nm grid") from None
+    except wiring.WiringError:
+        raise SizeError(f"{name}: {what} must be a number in um, not {value!r}") from None
 
 
 def check_sizes(sizes, names):
