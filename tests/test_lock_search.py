@@ -72,9 +72,11 @@ def test_bench_is_the_netlist_of_the_schematic(bench):
 
 @pytest.mark.parametrize("process, temperature", [("tt", 27), ("ff", -40)])
 def test_stalled_low_end_counts_as_zero_and_search_locks(bench, tmp_path, process, temperature):
-    log = run_bench(bench, tmp_path, CASES / "lock_table.csv", process, temperature, {"standin_stall": 0.76})
+    # The table's 0.82 V runs fast, so the low end of the bracket (0.79 V) comes next, where the ring stalls.
+    log = run_bench(bench, tmp_path, CASES / "high_table.csv", process, temperature, {"standin_stall": 0.795})
     runs = transients(log)
-    assert runs[0][0] == pytest.approx(0.75) and runs[0][2] == 0
+    assert runs[0][0] == pytest.approx(0.82) and runs[0][2] == pytest.approx(540e6, rel=1e-3)
+    assert runs[1][0] == pytest.approx(0.79) and runs[1][2] == 0
     assert not problems(log)
     assert abs(runs[-1][2] - 500e6) < 0.5e6
     assert figure(log, "vctrl_v") == pytest.approx(0.80, abs=0.3e-3)
@@ -104,6 +106,19 @@ def test_bracket_without_500_mhz_ends_after_the_count(bench, tmp_path):
     assert not (tmp_path / "tap_edges.txt").exists()
 
 
+def test_exact_table_locks_in_one_transient(bench, tmp_path):
+    log = run_bench(bench, tmp_path, CASES / "exact_table.csv")
+    assert [volts for volts, _, _ in transients(log)] == [pytest.approx(0.80)]
+    assert figure(log, "vctrl_v") == pytest.approx(0.80) and figure(log, "transients") == 1
+
+
+@pytest.mark.parametrize("table, first, second", [("lock_table.csv", 0.78, 0.81), ("high_table.csv", 0.82, 0.79)])
+def test_second_transient_lies_on_the_side_of_500_mhz(bench, tmp_path, table, first, second):
+    runs = transients(run_bench(bench, tmp_path, CASES / table))
+    assert [volts for volts, _, _ in runs[:2]] == [pytest.approx(first), pytest.approx(second)]
+    assert abs(runs[-1][2] - 500e6) < 0.5e6
+
+
 def test_lock_in_the_tenth_transient(bench, tmp_path):
     log = run_bench(bench, tmp_path, CASES / "ten_transients.csv")
     assert len(transients(log)) == 10
@@ -118,7 +133,7 @@ def test_lock_that_needs_an_eleventh_transient_fails(bench, tmp_path):
 
 @pytest.mark.parametrize("frequency, counted", [(245e6, 0), (260e6, 260e6)])
 def test_two_edges_count_as_zero_and_three_give_a_frequency(bench, tmp_path, frequency, counted):
-    lock_v = 0.78 - 0.03 + (500e6 - frequency) / STANDIN["standin_gain"]
+    lock_v = 0.78 + (500e6 - frequency) / STANDIN["standin_gain"]
     log = run_bench(bench, tmp_path, CASES / "lock_table.csv", standin={"standin_lock": lock_v})
     first = transients(log)[0]
     assert first[1] == (2 if counted == 0 else 3)
@@ -133,7 +148,7 @@ def test_missing_table_entry_fails_with_message(bench, tmp_path):
 
 def test_failed_operating_point_is_not_a_stalled_ring(bench, tmp_path):
     log = run_bench(bench, tmp_path, CASES / "lock_table.csv", standin={"standin_fail_above": 0.79})
-    assert [hertz for _, _, hertz in transients(log)] == [pytest.approx(4.0e8, rel=0.01)]
+    assert [hertz for _, _, hertz in transients(log)] == [pytest.approx(4.6e8, rel=0.01)]
     assert "Error: no operating point at VCTRL = 0.81 V" in log
     assert figure(log, "vctrl_v") is None
 

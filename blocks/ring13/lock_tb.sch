@@ -154,8 +154,10 @@ SLOCK xdut.VBP lock_level lock_gate 0 lock_hold
 .model lock_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 * OUTPUT
-* noinit keeps the node listing of every transient out of the log.
-.options noinit
+* noinit keeps the node listing of every transient out of the log. With KLU one 8 ns transient
+* of the RC-extracted ring13 (about 19,000 resistors) took 137 s of CPU; with ngspice's default
+* solver the same transient had reached 4.4 ns after 12 minutes.
+.options noinit klu
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12)
 + v(tapb0) v(tapb1) v(tapb2) v(tapb3) v(tapb4) v(tapb5) v(tapb6) v(tapb7) v(tapb8) v(tapb9) v(tapb10) v(tapb11) v(tapb12)
 + v(xdut.VBP) v(xdut.NA0) v(xdut.NB0) v(vdd) i(vdd)
@@ -185,6 +187,8 @@ let lock_fa = 0
 let lock_vb = 0
 let lock_fb = 0
 let lock_secant = 0
+let lock_center = 0
+let lock_up = 0
 let lock_down = 0
 let lock_stage = 0
 let lock_bracketed = 0
@@ -213,8 +217,7 @@ if abs(mean(lock_match) * length(lock_match) - 1) gt 0.5
   echo \\"Error: the lock table has no row for an nfet_01v8 threshold shift of $&lock_vth0 V at $&lock_temp C\\"
   let lock_failed = 1
 else
-  let lock_low = mean(lock_match * lock_table_vctrl) * length(lock_match) - lock_half_bracket
-  let lock_high = lock_low + 2 * lock_half_bracket
+  let lock_center = mean(lock_match * lock_table_vctrl) * length(lock_match)
   let lock_kick = mean(lock_match * lock_table_kick) * length(lock_match)
 end
 
@@ -222,11 +225,18 @@ end
 while lock_found eq 0 and lock_failed eq 0 and lock_count lt lock_limit
 
   * next VCTRL
+  * The table's voltage comes first. Where it misses, the first transient is one end
+  * of the bracket, the other lies 30 mV away on the side of 500 MHz, and only that
+  * side of the table's voltage is simulated.
   if lock_stage eq 0
-    let lock_v = lock_low
+    let lock_v = lock_center
   end
   if lock_stage eq 1
-    let lock_v = lock_high
+    if lock_up
+      let lock_v = lock_high
+    else
+      let lock_v = lock_low
+    end
   end
   if lock_stage eq 2 and lock_bracketed eq 0
     let lock_down = lock_f_low gt lock_target
@@ -350,11 +360,24 @@ while lock_found eq 0 and lock_failed eq 0 and lock_count lt lock_limit
       end
     end
     if lock_stage eq 1
-      let lock_f_high = lock_f
+      if lock_up
+        let lock_f_high = lock_f
+      else
+        let lock_f_low = lock_f
+      end
       let lock_stage = 2
     end
     if lock_stage eq 0
-      let lock_f_low = lock_f
+      let lock_up = lock_f lt lock_target
+      if lock_up
+        let lock_low = lock_v
+        let lock_f_low = lock_f
+        let lock_high = lock_v + lock_half_bracket
+      else
+        let lock_high = lock_v
+        let lock_f_high = lock_f
+        let lock_low = lock_v - lock_half_bracket
+      end
       let lock_stage = 1
     end
     if lock_stage eq 2 and lock_bracketed eq 0 and lock_f_low le lock_target and lock_f_high ge lock_target
