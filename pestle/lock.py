@@ -3,10 +3,12 @@
 import argparse
 import csv
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
-COLUMNS = ["case", "temperature", "vctrl_v", "vbp_kick_mv"]
+COLUMNS = ["case", "temperature", "vctrl_v", "vbp_kick_mv", "gain_mhz_per_v"]
 
 # The deck cannot read the name of its process corner, so it tells the corners apart
 # by the kit's shift of the nfet_01v8 threshold (sw_vth0_sky130_fd_pr__nfet_01v8).
@@ -53,12 +55,16 @@ def read_table(path):
         temperature = _number(row["temperature"], where, "temperature")
         vctrl = _number(row["vctrl_v"], where, "vctrl_v")
         kick = _number(row["vbp_kick_mv"], where, "vbp_kick_mv")
+        gain = _number(row["gain_mhz_per_v"], where, "gain_mhz_per_v")
         if not vctrl > 0:
             raise LockTableError(f"{where}: vctrl_v must be positive, got {vctrl:g}")
+        if not gain > 0:
+            raise LockTableError(f"{where}: gain_mhz_per_v must be positive, got {gain:g}")
         if (case, temperature) in seen:
             raise LockTableError(f"{where}: {case} at {temperature:g} C is given twice")
         seen.add((case, temperature))
-        rows.append({"case": case, "temperature": temperature, "vctrl_v": vctrl, "vbp_kick_mv": kick})
+        rows.append({"case": case, "temperature": temperature, "vctrl_v": vctrl, "vbp_kick_mv": kick,
+                     "gain_mhz_per_v": gain})
     if not rows:
         raise LockTableError(f"the lock table {path} has no rows")
     return rows
@@ -78,53 +84,51 @@ def control_table(rows, source):
         "compose lock_table_temp values " + values(row["temperature"] for row in rows),
         "compose lock_table_vctrl values " + values(row["vctrl_v"] for row in rows),
         "compose lock_table_kick values " + values(row["vbp_kick_mv"] * 1e-3 for row in rows),
+        "compose lock_table_gain values " + values(row["gain_mhz_per_v"] * 1e6 for row in rows),
         ".endc",
     ]) + "\n"
 
 
-# TABLE FROM THE DELAY-CELL STUDY
+# TABLE FROM LOCK RUNS
 
-def _study_rows(path, needed):
+TITLE = re.compile(r"^\* run at (\w+), \S+ V, (-?[\d.]+) C\s*$")
+FIGURES = ("vctrl_v", "vbp_kick_mv", "gain_mhz_per_v")
+
+
+def read_run(folder):
+    """Case, temperature and locked figures of one run folder of the lock bench."""
+    folder = Path(folder)
     try:
-        with open(path, newline="") as file:
-            rows = list(csv.DictReader(file))
+        title = (folder / "run.sp").read_text(errors="replace").split("\n", 1)[0]
+        log = (folder / "run.log").read_text(errors="replace")
     except OSError as error:
-        raise LockTableError(f"cannot read {path}: {error.strerror}") from None
-    if not rows or not set(needed) <= set(rows[0]):
-        raise LockTableError(f"{path}: expected the columns {', '.join(needed)}")
-    return rows
+        raise LockTableError(f"cannot read the lock run {folder}: {error.strerror}") from None
+    match = TITLE.match(title)
+    if not match or match.group(1) not in THRESHOLD_SHIFT:
+        raise LockTableError(f"{folder}/run.sp: the title {title!r} names no known process and temperature")
+    row = {"case": match.group(1), "temperature": float(match.group(2))}
+    for name in FIGURES:
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+        if not found:
+            raise LockTableError(f"{folder}/run.log: no {name}, so the run did not lock")
+        row[name] = _number(found[-1], f"{folder}/run.log", name)
+    return row
 
 
-def _split_case(name, path):
-    process, _, temperature = name.partition("_")
-    if process not in THRESHOLD_SHIFT or not temperature:
-        raise LockTableError(f"{path}: case {name!r} is not PROCESS_TEMPERATURE")
-    return process, float(temperature.replace("m", "-"))
-
-
-def derive(corners_path, vbp_path):
-    """Lock table rows from the study's lock voltages and its measured VBP kicks.
-
-    A case without a kick of its own takes that of the nearest temperature of its
-    process, or of tt where its process has none.
-    """
-    kicks = {}
-    for row in _study_rows(vbp_path, ["variant", "case", "vbp_kick_mv"]):
-        if row["variant"] == "as_drawn":
-            kicks[_split_case(row["case"], vbp_path)] = _number(row["vbp_kick_mv"], vbp_path, "vbp_kick_mv")
-    if not kicks:
-        raise LockTableError(f"{vbp_path}: no kick of the as-drawn cell")
-
-    rows = []
-    for row in _study_rows(corners_path, ["case", "vctrl_v"]):
-        process, temperature = _split_case(row["case"], corners_path)
-        vctrl = _number(row["vctrl_v"], corners_path, "vctrl_v")
-        own = [key for key in kicks if key[0] == process] or [key for key in kicks if key[0] == "tt"]
-        if not own:
-            raise LockTableError(f"{vbp_path}: no kick for {process} and none for tt")
-        nearest = min(own, key=lambda key: abs(key[1] - temperature))
-        rows.append({"case": process, "temperature": temperature, "vctrl_v": vctrl, "vbp_kick_mv": kicks[nearest]})
-    return rows
+def refresh(folders):
+    """Lock table rows from lock runs, one row per case and temperature, in tt, ss, ff order."""
+    rows = {}
+    for folder in folders:
+        row = read_run(folder)
+        key = (row["case"], row["temperature"])
+        if key in rows and abs(rows[key]["vctrl_v"] - row["vctrl_v"]) > 1e-6:
+            raise LockTableError(f"{folder}: {key[0]} at {key[1]:g} C locked at {row['vctrl_v']:.6f} V, "
+                                 f"another run at {rows[key]['vctrl_v']:.6f} V")
+        rows[key] = row
+    if not rows:
+        raise LockTableError("no lock runs given")
+    order = list(THRESHOLD_SHIFT)
+    return [rows[key] for key in sorted(rows, key=lambda key: (order.index(key[0]), key[1]))]
 
 
 def write_table(rows, path, header):
@@ -133,8 +137,8 @@ def write_table(rows, path, header):
         writer = csv.writer(file, lineterminator="\n")
         writer.writerow(COLUMNS)
         for row in rows:
-            writer.writerow([row["case"], f"{row['temperature']:g}", f"{row['vctrl_v']:.4f}",
-                             f"{row['vbp_kick_mv']:.2f}"])
+            writer.writerow([row["case"], f"{row['temperature']:g}", f"{row['vctrl_v']:.7f}",
+                             f"{row['vbp_kick_mv']:.4f}", f"{row['gain_mhz_per_v']:.0f}"])
 
 
 # COMMAND LINE
@@ -145,10 +149,9 @@ def main(argv=None):
     table = commands.add_parser("table", help="write the lock table as a .control block for the lock bench")
     table.add_argument("table", help="lock table (case, temperature, vctrl_v, vbp_kick_mv)")
     table.add_argument("output", help="SPICE file to write")
-    study = commands.add_parser("derive", help="write the lock table from the delay-cell study's results")
-    study.add_argument("--corners", required=True, help="the study's lock table (case, vctrl_v, ...)")
-    study.add_argument("--vbp", required=True, help="the study's VBP settling table (variant, case, vbp_kick_mv, ...)")
-    study.add_argument("--output", required=True, help="lock table to write")
+    runs = commands.add_parser("refresh", help="write the lock table from the run folders of the lock bench")
+    runs.add_argument("folders", nargs="+", help="run folders of the lock bench (run.sp and run.log)")
+    runs.add_argument("--output", required=True, help="lock table to write")
     args = parser.parse_args(argv)
 
     try:
@@ -157,13 +160,9 @@ def main(argv=None):
             Path(args.output).parent.mkdir(parents=True, exist_ok=True)
             Path(args.output).write_text(text)
         else:
-            rows = derive(args.corners, args.vbp)
-            measured = sorted({row["case"] for row in _study_rows(args.vbp, ["variant", "case"])
-                               if row["variant"] == "as_drawn"})
-            write_table(rows, args.output,
-                        f"Generated by python3 -m pestle.lock derive from {args.corners} (vctrl_v) and {args.vbp} "
-                        f"(vbp_kick_mv, measured at {' and '.join(measured)} only; every other case takes the kick "
-                        f"of the nearest temperature of its process, or of tt where its process has none)")
+            rows = refresh(args.folders)
+            write_table(rows, args.output, f"Generated by python3 -m pestle.lock refresh from the lock runs in "
+                                           f"{os.path.commonpath([str(Path(folder)) for folder in args.folders])}")
     except LockTableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

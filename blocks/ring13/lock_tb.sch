@@ -180,18 +180,17 @@ let lock_edges_min = 3
 * later lives in the plot of one transient and is gone after the next one.
 let lock_low = 0
 let lock_high = 0
-let lock_f_low = 0
-let lock_f_high = 0
+let lock_low_known = 0
+let lock_high_known = 0
 let lock_va = 0
 let lock_fa = 0
 let lock_vb = 0
 let lock_fb = 0
-let lock_secant = 0
+let lock_points = 0
+let lock_next = 0
+let lock_step = 0
 let lock_center = 0
-let lock_up = 0
-let lock_down = 0
-let lock_stage = 0
-let lock_bracketed = 0
+let lock_gain = 0
 let lock_v = 0
 let lock_f = 0
 let lock_kick = 0
@@ -219,39 +218,42 @@ if abs(mean(lock_match) * length(lock_match) - 1) gt 0.5
 else
   let lock_center = mean(lock_match * lock_table_vctrl) * length(lock_match)
   let lock_kick = mean(lock_match * lock_table_kick) * length(lock_match)
+  let lock_gain = mean(lock_match * lock_table_gain) * length(lock_match)
+  let lock_low = lock_center - lock_half_bracket
+  let lock_high = lock_center + lock_half_bracket
 end
 
 * SEARCH
 while lock_found eq 0 and lock_failed eq 0 and lock_count lt lock_limit
 
   * next VCTRL
-  * The table's voltage comes first. Where it misses, the first transient is one end
-  * of the bracket, the other lies 30 mV away on the side of 500 MHz, and only that
-  * side of the table's voltage is simulated.
-  if lock_stage eq 0
+  * The table's voltage comes first, then a step along the table's slope, then secant
+  * steps through the last two points. A step that would leave the bracket bisects it,
+  * or, while one end is still unsimulated, goes to that end. A stalled ring (0 Hz)
+  * takes no part in a step.
+  if lock_count eq 0
     let lock_v = lock_center
-  end
-  if lock_stage eq 1
-    if lock_up
-      let lock_v = lock_high
-    else
-      let lock_v = lock_low
+  else
+    let lock_step = 0
+    if lock_points eq 1 and lock_fb gt 0
+      let lock_next = lock_vb + (lock_target - lock_fb) / lock_gain
+      let lock_step = 1
     end
-  end
-  if lock_stage eq 2 and lock_bracketed eq 0
-    let lock_down = lock_f_low gt lock_target
-    if lock_down
-      let lock_v = lock_low - lock_widen
-    else
-      let lock_v = lock_high + lock_widen
+    if lock_points gt 1 and lock_fa gt 0 and lock_fb gt 0 and lock_fa ne lock_fb
+      let lock_next = lock_vb + (lock_target - lock_fb) * (lock_vb - lock_va) / (lock_fb - lock_fa)
+      let lock_step = 1
     end
-  end
-  if lock_bracketed eq 1
-    let lock_v = (lock_low + lock_high) / 2
-    if lock_fa gt 0 and lock_fb gt 0 and lock_fa ne lock_fb
-      let lock_secant = lock_vb + (lock_target - lock_fb) * (lock_vb - lock_va) / (lock_fb - lock_fa)
-      if lock_secant gt lock_low and lock_secant lt lock_high
-        let lock_v = lock_secant
+    if lock_step eq 1 and lock_next gt lock_low and lock_next lt lock_high
+      let lock_v = lock_next
+    else
+      if lock_low_known eq 1 and lock_high_known eq 1
+        let lock_v = (lock_low + lock_high) / 2
+      else
+        if lock_low_known eq 1
+          let lock_v = lock_high
+        else
+          let lock_v = lock_low
+        end
       end
     end
   end
@@ -333,59 +335,25 @@ while lock_found eq 0 and lock_failed eq 0 and lock_count lt lock_limit
     end
 
     * bracket
-    if lock_bracketed eq 1
-      if lock_f lt lock_target
-        let lock_low = lock_v
-        let lock_f_low = lock_f
-      else
-        let lock_high = lock_v
-        let lock_f_high = lock_f
+    * An unsimulated end that turns out on the wrong side of 500 MHz becomes the
+    * known end, and the bracket widens by a fixed step beyond it.
+    let lock_va = lock_vb
+    let lock_fa = lock_fb
+    let lock_vb = lock_v
+    let lock_fb = lock_f
+    let lock_points = lock_points + 1
+    if lock_f lt lock_target
+      if lock_high_known eq 0 and lock_v ge lock_high
+        let lock_high = lock_v + lock_widen
       end
-      let lock_va = lock_vb
-      let lock_fa = lock_fb
-      let lock_vb = lock_v
-      let lock_fb = lock_f
-    end
-    if lock_stage eq 2 and lock_bracketed eq 0
-      if lock_down
-        let lock_high = lock_low
-        let lock_f_high = lock_f_low
-        let lock_low = lock_v
-        let lock_f_low = lock_f
-      else
-        let lock_low = lock_high
-        let lock_f_low = lock_f_high
-        let lock_high = lock_v
-        let lock_f_high = lock_f
+      let lock_low = lock_v
+      let lock_low_known = 1
+    else
+      if lock_low_known eq 0 and lock_v le lock_low
+        let lock_low = lock_v - lock_widen
       end
-    end
-    if lock_stage eq 1
-      if lock_up
-        let lock_f_high = lock_f
-      else
-        let lock_f_low = lock_f
-      end
-      let lock_stage = 2
-    end
-    if lock_stage eq 0
-      let lock_up = lock_f lt lock_target
-      if lock_up
-        let lock_low = lock_v
-        let lock_f_low = lock_f
-        let lock_high = lock_v + lock_half_bracket
-      else
-        let lock_high = lock_v
-        let lock_f_high = lock_f
-        let lock_low = lock_v - lock_half_bracket
-      end
-      let lock_stage = 1
-    end
-    if lock_stage eq 2 and lock_bracketed eq 0 and lock_f_low le lock_target and lock_f_high ge lock_target
-      let lock_bracketed = 1
-      let lock_va = lock_low
-      let lock_fa = lock_f_low
-      let lock_vb = lock_high
-      let lock_fb = lock_f_high
+      let lock_high = lock_v
+      let lock_high_known = 1
     end
   end
 end
@@ -412,7 +380,13 @@ if lock_found eq 1
   let vctrl_v = lock_v
   let transients = lock_count
   let vbp_kick_mv = lock_kick * 1000
-  print vctrl_v transients vbp_kick_mv
+  let gain_mhz_per_v = lock_gain / 1e6
+  if lock_points gt 0 and lock_fb gt 0 and lock_v ne lock_vb
+    if (lock_f - lock_fb) / (lock_v - lock_vb) gt 0
+      let gain_mhz_per_v = (lock_f - lock_fb) / (lock_v - lock_vb) / 1e6
+    end
+  end
+  print vctrl_v transients vbp_kick_mv gain_mhz_per_v
 end
 if lock_found eq 0 and lock_failed eq 0
   echo \\"Error: no VCTRL within 0.5 MHz of 500 MHz in $&lock_count transients\\"

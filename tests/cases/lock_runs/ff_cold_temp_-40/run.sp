@@ -1,0 +1,2 @@
+* run at ff, 1.8 V, -40 C
+.temp x

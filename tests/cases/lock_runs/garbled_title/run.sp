@@ -1,0 +1,2 @@
+* lock bench
+.temp x
