@@ -36,3 +36,14 @@ make test       # installs the Python packages if missing, then runs pytest
 | signoff/ | the specification (copied from the lock), the sign-off configuration and the pending list |
 | doc/ | the delay-cell study, the plan changes and the design review table |
 | tests/ | pytest tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
+
+## Lock table
+
+The lock bench (blocks/ring13/lock_tb.sch) starts its search for 500 MHz at the voltage, VBP kick and slope that blocks/ring13/lock_table.csv gives for the corner and temperature. The table is written from the bench's own runs on the extracted ring13, so an unchanged layout locks in one transient per point. After a change to the cell, the sizes or the tiler, the table is stale: the search still finds the lock, but each point then costs two to five transients and CI runs longer. Refresh it with
+
+```
+signoff sim signoff/ring13.toml lock
+python3 -m pestle.lock refresh build/signoff/ring13.sim.lock/spec/lock/*_temp_* --output blocks/ring13/lock_table.csv
+```
+
+and commit the table.
