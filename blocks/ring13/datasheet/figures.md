@@ -1,0 +1,88 @@
+## Figures
+
+Every figure below is written by blocks/ring13/datasheet.py into blocks/ring13/datasheet/. The frequency sweep and the tap-load case run their own ngspice transients on the RC-extracted ring13 with the kit's models, every tap line loaded with 24 fF and PLLCLK with 11.794 fF. The tap phase errors and the readout model read the edge files that the lock bench writes into its run folders.
+
+### Frequency against VCTRL
+
+![Frequency against VCTRL](datasheet/frequency.png)
+
+Files: [frequency.png](datasheet/frequency.png), [frequency.csv](datasheet/frequency.csv).
+
+Command: `python3 blocks/ring13/datasheet.py sweep`
+
+- netlist build/extracted/ring13.spice (sha256 43d50801dbff, checkout at commit 32e89f6)
+- corners tt 27 C, ss 85 C, ff -40 C, VDD 1.8 V
+- VCTRL 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 1, 1.2, 1.4 V
+- one 8 ns transient per point, step 5 ps, from the operating point with NA0 at 0 V and NB0 at VDD (.ic), KLU
+- specification window of VCTRL 0.4 V to 1.4 V (row lock_vctrl)
+
+| VCTRL (V) | f at tt 27 C (MHz) | f at ss 85 C (MHz) | f at ff -40 C (MHz) |
+|---|---|---|---|
+| 0.600 | no period | no period | no period |
+| 0.700 | no period | 218.852 | no period |
+| 0.750 | 294.344 | 313.492 | no period |
+| 0.800 | 396.773 | 384.333 | 308.340 |
+| 0.850 | 467.669 | 422.801 | 425.292 |
+| 0.900 | 501.278 | 442.411 | 523.205 |
+| 1.000 | 529.398 | 462.010 | 590.834 |
+| 1.200 | 547.978 | 476.713 | 617.452 |
+| 1.400 | 553.505 | 481.561 | 623.509 |
+
+The frequency is that of the last period of TAP0 in each transient, and "no period" marks a transient with fewer than two rising edges of TAP0 in 8 ns. Where only two rising edges fall in the transient, the one period measured includes the start-up (open markers in the plot, no f_previous_mhz in the table).
+
+frequency.csv also holds the frequency of the period before the last (f_previous_mhz) and the supply current over the last period. The two frequencies differ by up to 2.84 MHz, because VBP is still settling at the end of the transient.
+
+### Tap phase errors
+
+![Tap phase errors](datasheet/phase_errors.png)
+
+Files: [phase_errors.png](datasheet/phase_errors.png), [phase_errors.csv](datasheet/phase_errors.csv).
+
+Command: `python3 blocks/ring13/datasheet.py phases --lock-runs /work/main/build/signoff/ring13.sim.lock/spec/lock --lock-folder '{name}_temp_{temp}'`
+
+- lock-bench runs in /work/main/build/signoff/ring13.sim.lock/spec/lock (checkout at commit 5f11ccc), folders tt_temp_27, ff_cold_temp_-40
+- each tap's rising edge against k T/26 after the first edge, k its place in the single-edge order, T the period that the lock bench wrote with the edges
+
+| corner | period (ps) | worst phase error (ps) | worst adjacent spacing error (ps) | single-edge order |
+|---|---|---|---|---|
+| tt 27 C | 1999.09 | 5.686 | 6.613 (TAPB5 to TAP6) | yes |
+| ff -40 C | 2000.66 | 4.062 | 5.429 (TAP8 to TAPB9) | yes |
+
+Not drawn: ss 85 C, no tap_edges.txt in /work/main/build/signoff/ring13.sim.lock/spec/lock/ss_hot_temp_85 (no error in run.log, so the run was stopped or is still going).
+
+### Transfer curve and DNL of the Y-line model
+
+![Transfer curve and DNL of the Y-line model](datasheet/readout.png)
+
+Files: [readout.png](datasheet/readout.png), [readout.csv](datasheet/readout.csv).
+
+Command: `python3 blocks/ring13/datasheet.py readout --lock-runs /work/main/build/signoff/ring13.sim.lock/spec/lock --lock-folder '{name}_temp_{temp}'`
+
+- lock-bench runs in /work/main/build/signoff/ring13.sim.lock/spec/lock (checkout at commit 5f11ccc), folders tt_temp_27, ff_cold_temp_-40
+- pestle.vernier with an ideal Y line calibrated to each run's period, trigger swept in 0.1 ps steps over one period from the TAP0 edge
+
+| corner | bins | worst DNL (LSB) | widest dead zone (ps) |
+|---|---|---|---|
+| tt 27 C | 104 | 0.2958 | 0.0000 |
+| ff -40 C | 104 | 0.1595 | 0.0000 |
+
+Not drawn: ss 85 C, no tap_edges.txt in /work/main/build/signoff/ring13.sim.lock/spec/lock/ss_hot_temp_85 (no error in run.log, so the run was stopped or is still going).
+
+### One tap line at 24.2 fF
+
+
+Files: [tap_load.csv](datasheet/tap_load.csv).
+
+Command: `python3 blocks/ring13/datasheet.py tap_load --lock-runs /work/main/build/signoff/ring13.sim.lock/spec/lock --lock-folder '{name}_temp_{temp}'`
+
+- netlist build/extracted/ring13.spice (sha256 43d50801dbff, checkout at commit 32e89f6)
+- tt 27 C, VDD 1.8 V, VCTRL 0.8981 V (vctrl_v of the lock-bench run in /work/main/build/signoff/ring13.sim.lock/spec/lock/tt_temp_27)
+- two 8 ns transients from the operating point with NA0 at 0 V and NB0 at VDD (.ic), step 5 ps, KLU: every tap line at 24 fF, and TAP3 alone at 24.2 fF
+- edges of the last whole period of TAP0, found as the lock bench finds them, spacing error as pestle.taps computes it
+
+| case | TAP3 load (fF) | f (MHz) | spacing error (ps) | worst pair | TAP3 phase error (ps) | spacing into TAP3 (ps) | spacing out of TAP3 (ps) |
+|---|---|---|---|---|---|---|---|
+| equal | 24 | 500.406 | 6.7042 | TAPB5-TAP6 | 0.3067 | -4.7286 | 5.1415 |
+| tap3_heavy | 24.2 | 500.405 | 6.7047 | TAPB5-TAP6 | 0.8724 | -4.1621 | 4.5768 |
+
+The heavier line moves the TAP3 edge by +0.566 ps against the same transient with equal loads. The spacing error is the worst of all 26 pairs, so it moves only where a pair next to TAP3 is the worst one.
