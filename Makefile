@@ -12,11 +12,11 @@ CONFIGS := ring13
 RING13_SOURCES := $(wildcard blocks/ring13/*.sch blocks/ring13/*.sym)
 LAYOUT_SOURCES := blocks/ring13/cells.py $(wildcard pestle/*.py)
 
-.PHONY: all build xschem gds test deps signoff clean
+.PHONY: all build xschem gds lef views test deps signoff clean
 
 all: build
 
-build: deps xschem gds
+build: deps xschem gds lef
 
 # SCHEMATIC NETLISTS
 xschem: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/xschem/%.spice) build/xschem/lock_table.spice
@@ -44,6 +44,19 @@ $(CELL_LAYOUTS:%=build/gds/%.gds) &: $(LAYOUT_SOURCES)
 build/gds/ring13.gds: blocks/ring13/ring13.py $(LAYOUT_SOURCES)
 	@mkdir -p build/gds
 	$(PYTHON) blocks/ring13/ring13.py
+
+# LEF VIEWS
+lef: build/lef/ring13.lef
+
+build/lef/ring13.lef: build/gds/ring13.gds build/xschem/ring13.spice signoff/ring13.toml pestle/lef.py pestle/magic.py
+	$(PYTHON) -m pestle.lef --gds build/gds/ring13.gds --cell ring13 --config signoff/ring13.toml \
+		--netlist build/xschem/ring13.spice --output $@
+
+# The committed copy in lef/ is what signoff compares with the built one, so it is
+# renewed only on request and never by make build.
+views: build/lef/ring13.lef
+	@mkdir -p lef
+	cp build/lef/ring13.lef lef/ring13.lef
 
 # TESTS
 deps:

@@ -11,14 +11,14 @@ make signoff    # installs the Python packages, builds every netlist and layout 
 make test       # installs the Python packages if missing, then runs pytest
 ```
 
-`make build` alone writes the schematic netlists (build/xschem/) and layouts (build/gds/, with device cells cached in build/devices/). From a clean clone it took 16 s on an 8-core machine that was running other simulations at the time (`time make build`), almost all of it in Magic's device generators; drawing ring13 from cached devices takes about 1 s (`time python3 blocks/ring13/ring13.py`).
+`make build` alone writes the schematic netlists (build/xschem/), the layouts (build/gds/, with device cells cached in build/devices/) and the LEF view of ring13 (build/lef/). From a clean clone it took 16 s on an 8-core machine that was running other simulations at the time (`time make build`), almost all of it in Magic's device generators; drawing ring13 from cached devices takes about 1 s (`time python3 blocks/ring13/ring13.py`).
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | signoff | the project's sign-off: DRC, LVS, PEX, the specification rows over corners and mismatch, and the planted faults |
-| Magic, netgen | device generators, extraction and LVS (run by signoff) |
+| Magic, netgen | device generators, the LEF writer, extraction and LVS (run by signoff) |
 | KLayout (klayout.db) | placement and wiring, and the kit's DRC deck (run by signoff) |
 | xschem | schematics, symbols and testbench decks |
 | ngspice 45 | simulation |
@@ -30,12 +30,32 @@ make test       # installs the Python packages if missing, then runs pytest
 
 | path | contents |
 |---|---|
-| pestle/ | layout primitives (magic, wiring, delay, pair, mirror, guard, ring), the readout sizing (sizing) and Y-line sampling model (vernier), the lock table of the lock testbench (lock), the wiring estimate (estimate), the layout check of ring13 (layout_check) and edge analysis with the lock post script (taps) |
+| pestle/ | layout primitives (magic, wiring, delay, pair, mirror, guard, ring), the readout sizing (sizing) and Y-line sampling model (vernier), the lock table of the lock testbench (lock), the wiring estimate (estimate), the layout check of ring13 (layout_check), the LEF writer (lef) and edge analysis with the lock post script (taps) |
 | blocks/ring13/ | schematics and symbols of ring13 and its cells, and the layout scripts (cells.py, ring13.py) |
 | blocks/ring13/study/ | the delay-cell study: deck templates, driver and result tables |
+| lef/ | the LEF view of ring13 as handed over, a copy of build/lef/ring13.lef |
 | signoff/ | the specification (copied from the lock), the sign-off configuration and the pending list |
 | doc/ | the delay-cell study, the plan changes and the design review table |
 | tests/ | pytest tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
+
+## LEF view
+
+The LEF view of ring13 is written by `make build` into build/lef/ring13.lef. `python3 -m pestle.lef` reads build/gds/ring13.gds into batch Magic with the kit's tech file and runs Magic's own `lef write -pinonly -nomaster`. The macro is a CLASS BLOCK the size of the layout. Every port of the sign-off configuration is one PIN on its labelled pin shape, and all other metal from li1 to met4 is OBS, including the rest of each port's net. Wells are left out, because Magic grows a pwell 0.13 um around every tap and the guard ring's would reach past the cell edge. Directions come from the schematic netlist. The build fails if a port has no pin label, or if Magic's file has a missing, doubled or extra PIN.
+
+| pins | metal | direction | use |
+|---|---|---|---|
+| VCTRL | met3, left side | input | signal |
+| TAP0 to TAP12, TAPB0 to TAPB12, PLLCLK | met4, bottom edge | output | signal |
+| VDD | met3, left side | inout | power |
+| VSS | met3, left side | inout | ground |
+
+The file holds no date and no absolute path, so two builds give the same file. The handed-over copy is lef/ring13.lef, and the sign-off's rebuilt check compares it with the built one. After a change to the layout, renew it with
+
+```
+make views
+```
+
+and commit lef/ring13.lef.
 
 ## Lock table
 
