@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+
+from pestle import taps
+
+LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LINES = [f"TAP{i}" for i in range(13)] + [f"TAPB{i}" for i in range(13)]
+TAP_LOAD = "24f"
+PLLCLK_LOAD = "11.794f"     # one dfxtp_1 clock pin and 10 fF of wiring
+STEP = "5p"
+LOCK_TARGET = 500.0
+LOCK_TOLERANCE = 0.5
+LOCK_TRANSIENTS = 6
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+DECK = """* ring13 at a fixed VCTRL
+.lib {lib} {corner}
+.temp {temp}
+.include {netlist}
+.param vdd=1.8
+xdut VCTRL {lines} PLLCLK VDD 0 ring13
+VDD VDD 0 1.8
+VCTRL VCTRL 0 {vctrl}
+CPL PLLCLK 0 {pllclk}
+.ic v(xdut.na0)=0 v(xdut.nb0)=1.8
+{loads}
+.options noinit klu
+.control
+optran 1 1 1 0 10u 0
+tran {step} {stop} 0 {step}
+wrdata wave.txt {vectors} i(vdd) v(xdut.vbp)
+rusage time
+.endc
+.end
+"""
+
+# Role of a stage device, told from its terminals: drain, gate, source as Magic writes them
+RING_NODE = re.compile(r"^n[ab]\d+$", re.I)
+P_INNER = re.compile(r"^x\d+_x[ab]_sp$", re.I)
+N_INNER = re.compile(r"^x\d+_x[ab]_sn$", re.I)
+TERMINAL = re.compile(r"xt\d+$")
+
+
+def base(node):
+    return node.split("__")[0]
+
+
+def role(fields):
+    drain, gate, source = (base(node) for node in fields[1:4])
+    model = fields[5]
+    ends = (drain, source)
+    if RING_NODE.match(gate) and "pfet" in model and any(P_INNER.match(end) for end in ends):
+        return "MPW"
+    if RING_NODE.match(gate) and "nfet" in model and any(N_INNER.match(end) for end in ends):
+        return "MNW"
+    if gate.lower() == "vbp" and any(P_INNER.match(end) for end in ends):
+        return "MPS"
+    if gate.lower() == "vctrl" and any(N_INNER.match(end) for end in ends):
+        return "MNS"
+    return None
+
+
+def variant(lines, collapse=None, mesh=None, scale=None, node_cap=0.0):
+    """Rewrite an extracted ring13 netlist; returns the new lines and the devices scaled by role.
+
+    collapse shorts every resistor of the nets whose base name matches; mesh merges only
+    the inner nodes of those nets and keeps the resistors that end on a device terminal.
+    """
+    collapse = re.compile(rf"^({collapse})$", re.I) if collapse else None
+    mesh = re.compile(rf"^({mesh})$", re.I) if mesh else None
+    scale = scale or {}
+
+    def node(name):
+        net = base(name)
+        if collapse and collapse.match(net):
+            return net
+        if mesh and mesh.match(net) and not TERMINAL.search(name):
+            return net
+        return name
+
+    out, scaled = [], {}
+    for line in lines:
+        fields = line.split()
+        if not fields or line.startswith(("*", ".", "+")):
+            if line.startswith(".ends") and node_cap:
+                out += [f"Cnode_{ring}{i} n{ring}{i} VSS {node_cap:g}f\n" for ring in "ab" for i in range(13)]
+            out.append(line)
+            continue
+        kind = fields[0][0].upper()
+        if kind in "RC":
+            fields[1], fields[2] = node(fields[1]), node(fields[2])
+            if fields[1] == fields[2]:
+                continue
+        elif kind == "X":
+            name = role(fields)
+            fields[1:5] = [node(term) for term in fields[1:5]]
+            if name in scale:
+                scaled[name] = scaled.get(name, 0) + 1
+                fields = [re.sub(r"^w=([\d.]+)$", lambda m: f"w={float(m.group(1)) * scale[name]:g}", field)
+                          for field in fields]
+        out.append(" ".join(fields) + "\n")
+    return out, scaled
+
+
+def deck(netlist, corner, temp, vctrl, stop="8n"):
+    loads = "\n".join(f"C{line} {line} 0 {TAP_LOAD}" for line in LINES)
+    vectors = " ".join(f"v({line.lower()})" for line in LINES)
+    return DECK.format(lib=LIB, corner=corner, temp=temp, netlist=Path(netlist).resolve(), lines=" ".join(LINES),
+                       vctrl=vctrl, pllclk=PLLCLK_LOAD, loads=loads, step=STEP, stop=stop, vectors=vectors)
+
+
+def measure(wave):
+    """Frequency, signed worst spacing error and mean supply current of the last whole TAP0 periods."""
+    data = np.loadtxt(wave)
+    time, columns = data[:, 0], data[:, 1::2]
+    rises = [taps.crossings(time, columns[:, k], 0.9) for k in range(len(LINES))]
+    tap0 = rises[0]
+    if len(tap0) < 3:
+        return {"f_mhz": 0.0, "spacing_ps": float("nan"), "idd_ma": float("nan")}
+    period = tap0[-1] - tap0[-2]
+    edges = taps.edges_in_window(rises, tap0[-2] - period / 52, period)
+    spacing = taps.worst_spacing(taps.spacing_errors(edges, period))
+    idd = -taps.mean_over_periods(time, columns[:, len(LINES)], tap0[-3], tap0[-1])
+    return {"f_mhz": 1e-6 / period, "spacing_ps": spacing * 1e12, "idd_ma": idd * 1e3}
+
+
+def simulate(netlist, folder, corner, temp, vctrl, stop="8n"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck(netlist, corner, temp, vctrl, stop))
+    with open(folder / "log", "w") as log:
+        subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    result = measure(folder / "wave.txt")
+    result.update(corner=corner, temp=temp, vctrl=float(vctrl))
+    return result
+
+
+def line(result):
+    return (f"{result['corner']} {result['temp']} C, VCTRL {result['vctrl']:.4f} V: {result['f_mhz']:.2f} MHz, "
+            f"{result['idd_ma']:.4f} mA, spacing {result['spacing_ps']:+.2f} ps")
+
+
+def lock(netlist, folder, corner, temp, first, second):
+    """Secant steps from two voltages until 500 MHz is within 0.5 MHz."""
+    points = []
+    vctrl = first
+    for count in range(LOCK_TRANSIENTS):
+        result = simulate(netlist, Path(folder) / f"{corner}_{temp}_{count:02d}", corner, temp, f"{vctrl:.4f}")
+        print(line(result), flush=True)
+        points.append(result)
+        if abs(result["f_mhz"] - LOCK_TARGET) < LOCK_TOLERANCE:
+            break
+        if len(points) == 1:
+            vctrl = second
+            continue
+        low, high = points[-2], points[-1]
+        slope = (high["f_mhz"] - low["f_mhz"]) / (high["vctrl"] - low["vctrl"])
+        vctrl = high["vctrl"] + (LOCK_TARGET - high["f_mhz"]) / slope
+    return points
+
+
+def scale_pairs(values):
+    pairs = {}
+    for value in values:
+        name, _, factor = value.partition("=")
+        if name not in ("MPW", "MNW", "MPS", "MNS"):
+            raise SystemExit(f"--scale {value}: the role must be MPW, MNW, MPS or MNS")
+        pairs[name] = float(factor)
+    return pairs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Speed experiments on the RC-extracted ring13.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    rewrite = commands.add_parser("variant", help="write a changed copy of an extracted netlist")
+    rewrite.add_argument("source")
+    rewrite.add_argument("target")
+    rewrite.add_argument("--collapse", help="regular expression of net names whose resistors are shorted")
+    rewrite.add_argument("--mesh", help="regular expression of net names whose inner mesh nodes are merged")
+    rewrite.add_argument("--scale", action="append", default=[], metavar="ROLE=FACTOR",
+                         help="multiply W of every MPW, MNW, MPS or MNS finger, leaving its junctions as extracted")
+    rewrite.add_argument("--node-cap", type=float, default=0.0, metavar="FF", help="capacitance added on every ring node")
+
+    run = commands.add_parser("run", help="one transient at a fixed VCTRL")
+    search = commands.add_parser("lock", help="secant search for 500 MHz")
+    for command in (run, search):
+        command.add_argument("netlist")
+        command.add_argument("--run", required=True, help="run folder")
+        command.add_argument("--corner", default="tt")
+        command.add_argument("--temp", default="27")
+    run.add_argument("--vctrl", required=True)
+    run.add_argument("--stop", default="8n")
+    search.add_argument("--start", type=float, nargs=2, required=True, metavar="V")
+
+    args = parser.parse_args(argv)
+    if args.command == "variant":
+        lines = Path(args.source).read_text().splitlines(keepends=True)
+        out, scaled = variant(lines, args.collapse, args.mesh, scale_pairs(args.scale), args.node_cap)
+        Path(args.target).write_text("".join(out))
+        dropped = sum(1 for text in lines if text[:1] in "Rr") - sum(1 for text in out if text[:1] in "Rr")
+        print(f"{args.target}: {dropped} resistors shorted, scaled {scaled or 'nothing'}")
+    elif args.command == "run":
+        print(line(simulate(args.netlist, args.run, args.corner, args.temp, args.vctrl, args.stop)))
+    else:
+        lock(args.netlist, args.run, args.corner, args.temp, *args.start)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
