@@ -33,7 +33,7 @@ N 220 -400 250 -400 {lab=VDD}
 C {devices/lab_pin.sym} 250 -400 0 1 {name=l3 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPW
 L=0.15
-W=4.5
+W=5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,7 +49,7 @@ N 220 -300 250 -300 {lab=VDD}
 C {devices/lab_pin.sym} 250 -300 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MNW
 L=0.15
-W=3
+W=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
