@@ -106,12 +106,12 @@ def test_hop_one_grid_step_over_the_common_length_refused(order):
 
 def test_tiler_refuses_common_length_under_the_turning_hop(device_dir):
     layout = CELLS.new_layout()
-    with pytest.raises(ring.RingError, match="hop NB6 needs at least 15.51 um, over the common hop length of 15.505"):
-        ring.ring(layout, CELLS.SIZES, build_dir=device_dir, common=15.505)
+    with pytest.raises(ring.RingError, match="hop NB6 needs at least 16.01 um, over the common hop length of 16.005"):
+        ring.ring(layout, CELLS.SIZES, build_dir=device_dir, common=16.005)
 
 
 def test_tiler_refuses_row_hop_longer_than_the_turning_hop(device_dir):
-    # A 30 um cell gap makes the straight row hop longer than the 29.46 um turn.
+    # A 30 um cell gap makes the straight row hop longer than the 29.96 um turn.
     layout = CELLS.new_layout()
     with pytest.raises(ring.RingError, match="hop NA0 needs at least 30 um"):
         ring.ring(layout, CELLS.SIZES, build_dir=device_dir, cell_gap=30.0)

@@ -17,7 +17,7 @@ SIZES = {
     "MPS": (60.0, 0.15, 5),    # stage sources
     "MNS": (40.0, 0.2, 4),
     "MPW": (5.0, 0.15, 2),    # stage switches
-    "MNW": (2.0, 0.15, 2),
+    "MNW": (2.5, 0.15, 2),
     "MPX": (0.42, 0.15, 1),  # cross-coupling
     "MNX": (0.42, 0.2, 1),
     "MPT": (2.25, 0.15, 1),   # tap buffers

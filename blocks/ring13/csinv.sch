@@ -49,7 +49,7 @@ N 220 -300 250 -300 {lab=VDD}
 C {devices/lab_pin.sym} 250 -300 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MNW
 L=0.15
-W=2
+W=2.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 220 -270 0 0 {name=lMPWD2 lab=VDD}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=lMPWD3 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MNWD
 L=0.15
-W=2
+W=2.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
