@@ -1,8 +1,8 @@
 # Delay cell study
 
-The ring is two 13-stage current-starved rings, A and B, coupled stage by stage into a pseudo-differential ring. Each of the 13 delay cells holds stage i of both rings, a pair of small cross-coupled inverters between OUTA and OUTB, one tap-buffer inverter per ring node and one clock inverter per tap line. One bias branch turns VCTRL into VBP for all 26 stages. We first sized the cell at schematic level (attempts 1 to 5), then redrew it narrow and tall in bands, extracted it, and sized it again against its extraction with the wiring that ring13 will add (attempts 6 to 9). Attempt 9 is the committed design.
+The ring is two 13-stage current-starved rings, A and B, coupled stage by stage into a pseudo-differential ring. Each of the 13 delay cells holds stage i of both rings, a pair of small cross-coupled inverters between OUTA and OUTB, one tap-buffer inverter per ring node and one clock inverter per tap line. One bias branch turns VCTRL into VBP for all 26 stages. We first sized the cell at schematic level (attempts 1 to 5), then redrew it narrow and tall in bands, extracted it, and sized it again against its extraction with the wiring that ring13 will add (attempts 6 to 9). On the RC-extracted ring13, attempt 9 turned out too slow at ss, so both switches grew again (attempts 10 to 12, see Speed at the ss corner after RC extraction). Attempt 12 is the committed design.
 
-After extraction, attempt 9 locks at all nine process and temperature cases between 0.75 V and 0.93 V, runs at 562.5 MHz at VCTRL = 1.4 V, ss, 85 C, and its systematic spacing error stays under 1.9 ps. Three targets are missed:
+After capacitance-only extraction, attempt 9 locks at all nine process and temperature cases between 0.75 V and 0.93 V, runs at 562.5 MHz at VCTRL = 1.4 V, ss, 85 C, and its systematic spacing error stays under 1.9 ps. Three targets are missed:
 
 | target after extraction | attempt 9 | best of attempts 6 to 9 |
 |---|---|---|
@@ -14,13 +14,13 @@ No resizing we tried came near the supply current (see Attempts after extraction
 
 ## Design
 
-Device sizes are in the schematics blocks/ring13/csinv.sch, delay_cell.sch and bias_branch.sch, in the layout table of blocks/ring13/cells.py, and in blocks/ring13/study/attempts/attempt9.csv. Every device is a 1.8 V core device (nfet_01v8, pfet_01v8) drawn with the kit's xschem symbols.
+Device sizes are in the schematics blocks/ring13/csinv.sch, delay_cell.sch and bias_branch.sch, in the layout table of blocks/ring13/cells.py, and in blocks/ring13/study/attempts/attempt12.csv. Every device is a 1.8 V core device (nfet_01v8, pfet_01v8) drawn with the kit's xschem symbols.
 
 | cell | instance | function | W (um) | L (um) | nf |
 |---|---|---|---|---|---|
 | csinv | MPS | PMOS current source, gate VBP | 60 | 0.15 | 5 |
-| csinv | MPW | PMOS switch, gate IN | 4 | 0.15 | 2 |
-| csinv | MNW | NMOS switch, gate IN | 2 | 0.15 | 2 |
+| csinv | MPW | PMOS switch, gate IN | 5 | 0.15 | 2 |
+| csinv | MNW | NMOS switch, gate IN | 2.5 | 0.15 | 2 |
 | csinv | MNS | NMOS current source, gate VCTRL | 40 | 0.2 | 4 |
 | delay_cell | XA, XB | stage i of ring A and of ring B (csinv) | | | |
 | delay_cell | MPXA, MNXA | cross-coupled inverter, OUTA to OUTB | 0.42 / 0.42 | 0.15 / 0.2 | 1 |
@@ -34,20 +34,21 @@ Device sizes are in the schematics blocks/ring13/csinv.sch, delay_cell.sch and b
 | bias_branch | MPD | VBP decoupling to VDD | 8 | 4 | 4 |
 | bias_branch | MND | VCTRL decoupling to VSS | 8 | 4 | 4 |
 
-Against the schematic design of attempt 5, three things changed after extraction:
+Against the schematic design of attempt 5, four things changed after extraction:
 
 - The PMOS switch grew from 2.75 um to 4 um. The extracted ring ran out of frequency at ss, 85 C (attempt 6 reached 502.6 MHz at 1.4 V and locked only at 1.28 V), and the PMOS side set that limit: 3.5 um locked at 0.92 V, 4 um gives 562.5 MHz at 1.4 V.
 - The bias branch is one eighth of the stage sources instead of one sixteenth. That brings the time constant of VBP under the 6.4 ns target (see VBP settling) for about 25 uA.
 - The sources are drawn in five (PMOS) and four (NMOS) fingers, and the tap-buffer PMOS in one, to fit the layout in bands. The kit symbols compute drain and source areas from W and nf, so the schematic figures of attempt 6 differ slightly from those of attempt 5.
+- On the RC-extracted ring13 attempt 9 ran only 481.6 MHz at 1.4 V, ss, 85 C, held back by the switches and the resistance that the extraction puts in series with them. The PMOS switch grew to 5 um in two 2.5 um fingers and the NMOS switch to 2.5 um in two 1.25 um fingers (attempt 12).
 
 ## Layout
 
-The cell is drawn in bands, from the bottom edge up: the VSS rail, the small n devices, the ring channel with the met2 tracks of ring A (2.46 um above the edge) and ring B (3.46 um), the small p devices, the VDD rail, the p sources, the bias channel with VBP and VCTRL, the n sources and a second VSS rail, joined to the first by a met3 strap. The eight columns of small devices set the width. Each source reaches its switch through one vertical line, on met2 for the p source and on met3 for the n source. The plan changes (delay cell in bands) give the reasons and the layouts we compared.
+The cell is drawn in bands, from the bottom edge up: the VSS rail, the small n devices, the ring channel with the met2 tracks of ring A (2.71 um above the edge) and ring B (3.71 um), the small p devices, the VDD rail, the p sources, the bias channel with VBP and VCTRL, the n sources and a second VSS rail, joined to the first by a met3 strap. The eight columns of small devices set the width. Each source reaches its switch through one vertical line, on met2 for the p source and on met3 for the n source. The plan changes (delay cell in bands) give the reasons and the layouts we compared.
 
 | cell | size (um) | device instances after extraction | wiring per ring node, A / B (fF) |
 |---|---|---|---|
-| delay_cell | 9.48 x 32.15 | 38 | 6.12 / 6.14 |
-| delay_dummy | 9.48 x 32.15 | 6 | |
+| delay_cell | 9.48 x 32.65 | 38 | 6.12 / 6.14 (attempt 9) |
+| delay_dummy | 9.48 x 32.65 | 6 | |
 | bias_branch | 22.56 x 9.72 | | |
 
 The wiring figure is the capacitance on IN and OUT of one ring in the netlist that `signoff extract` writes with parasitics = "c" (build/study/attempt9/ring13_c.toml from `python3 blocks/ring13/study/layout_attempt.py --sizes blocks/ring13/study/attempts/attempt9.csv --build build/study/attempt9`), counting the IN-to-OUT coupling once. It misses the 4 fF target. About 60 % of it sits on the five vertical lines of each node (the switch drain line, the cross-coupler drain line and the gate lines of the next switch, the cross-coupler and the tap buffer), which cross the ring channel, so wider track spacing did not help. Ring A and ring B agree within 0.3 %.
@@ -132,6 +133,75 @@ Every extracted attempt was drawn and extracted from its own size table with `py
 - At schematic level every attempt from 6 on draws about 1.07 to 1.25 mA. After extraction the same sizes draw 0.4 to 0.5 mA more, of which the tap routes (about 7 fF on each of 26 lines, 0.17 mA at 500 MHz), the ring-node wiring (about 6 fF of cell wiring and 2.2 fF of hop on each of 26 nodes, against the schematic's 3 fF, 0.12 mA) and the extracted capacitance of the inner stage nodes and the clock outputs make up most.
 
 The supply current is out of reach of resizing. At 500 MHz each fF on all 26 tap lines or all 26 ring nodes costs about 23 uA. The 24 fF tap loads alone take 0.56 mA, and the shielded routes (7.1 fF), the tap pins' own wiring (2.3 fF), the buffer drains and the clock inverters' gates add about 12 fF per line, about 0.28 mA. In a split-supply run of attempt 7 at tt and 426 MHz (scratch deck with separate supplies for the tap buffers, the stage sources, the cross-coupled inverters and the clock inverters) the tap buffers took 0.675 mA and the stages 0.426 mA of 1.239 mA. Attempt 7 shrank the sources, the switches and the tap-buffer PMOS and saved only about 8 % of the current (projected to 500 MHz from its tt runs), while it lost lock at tt and ss, 85 C. Attempts 8 and 9 regained the frequency with a larger PMOS switch and cost about 4 % more. A design under 1.2 mA needs about 0.5 mA less, more than the estimated 0.33 mA that all device capacitance on the ring nodes costs (about 14 fF per node), so no sizing of these devices reaches it. It needs changes outside the sizes: the plan's fallback of dropping the 25 dummy clock inverters (about 0.05 to 0.08 mA), shorter tap routes from a shorter cell, and less wiring per ring node. Until then the supply_current row stays pending with its best figure.
+
+## Speed at the ss corner after RC extraction
+
+On the whole ring13 extracted with resistance and capacitance (`signoff extract signoff/ring13.toml ring13`, build/extracted/ring13.spice), attempt 9 runs 481.6 MHz at VCTRL = 1.4 V at ss, 85 C and only 484.7 MHz at 1.8 V. At ss, -40 C it runs 482.9 MHz at 1.4 V. The lock_vctrl row needs 500 MHz below 1.4 V at all nine cases, so it failed at ss, and the 562.5 MHz of the C-only study was optimistic. We aimed for at least 520 MHz at 1.4 V at ss, 85 C and ss, -40 C, with the least added supply current at the tt lock.
+
+Every figure in this section comes from one 8 ns transient of the RC-extracted ring13 at a fixed VCTRL: `python3 blocks/ring13/study/speed.py run NETLIST --corner ss --temp 85 --vctrl 1.4 --run DIR`. The deck loads each tap line with 24 fF and PLLCLK with 11.794 fF, runs VDD at 1.8 V with KLU and a 5 ps step, and starts from `.ic v(NA0)=0 v(NB0)=1.8` with VBP at its operating point (no kick start). The frequency is taken over the last TAP0 period, the spacing error over the 26 tap edges in that period, and the supply current over the last two periods. The tt figures come from secant steps of such transients (`speed.py lock NETLIST --corner tt --temp 27 --start V1 V2`) and are the transient nearest 500 MHz, within 0.5 MHz. The runs were made with the same deck written by a scratch script, which speed.py writes unchanged apart from its title, and every figure is speed.py's measure of those waveforms. All runs are listed in blocks/ring13/study/results/speed/runs.csv.
+
+### Cause
+
+We changed the attempt 9 netlist by hand (`speed.py variant`) and ran each copy at ss, 85 C, 1.4 V.
+
+| netlist change | f (MHz) | against attempt 9 |
+|---|---|---|
+| none | 481.56 | |
+| none, VCTRL = 1.8 V | 484.68 | +0.6 % |
+| every resistor shorted | 555.49 | +15.4 % |
+| inner stage nodes shorted (the lines from each source to its switch) | 521.68 | +8.3 % |
+| PMOS inner nodes only | 507.52 | +5.4 % |
+| NMOS inner nodes only | 494.46 | +2.7 % |
+| ring nodes shorted (switch drains and the gate lines of the next stage) | 498.36 | +3.5 % |
+| VDD and VSS shorted | 492.07 | +2.2 % |
+| VDD and VSS mesh merged, resistors to device terminals kept | 490.41 | +1.8 % |
+| W of every MPW finger x 1.5, junctions as extracted | 510.79 | +6.1 % |
+| W of every MNW finger x 1.5, junctions as extracted | 527.99 | +9.6 % |
+| 2 fF more on every ring node | 448.82 | -6.8 % |
+
+- The sources are fully on at 1.4 V, since 0.4 V more VCTRL adds only 0.6 %. The switches and the resistance in series with them set the period.
+- The largest single part is the resistance between each switch's source stripes and the line from its source. The extraction puts 204 Ohm on each source stripe of the PMOS switch (2 um fingers) and 94 Ohm on each stripe of the NMOS switch (1 um fingers). The switch drains carry another 160 to 220 Ohm and each gate on the node 330 to 800 Ohm of gate line. The R and C study of one cell (see Simulation cost) had already found the PMOS source stripes the largest term.
+- The supply rails cost 2.2 %, most of it in the rail mesh. That is a small part, so the rails stay as drawn.
+- The NMOS switch is the better lever at 85 C. A ring node carries about 27 fF in all (2 fF more cost 6.8 %).
+
+### Fingers
+
+Before the attempts we drew a few switch layouts in a scratch copy of the sources (SIZES and csinv.sch changed, `make gds`, `signoff extract signoff/ring13.toml ring13`, then restored) and ran each once. They are experiments, not attempts, and none was committed.
+
+| MPW, W (um) / nf | MNW, W (um) / nf | ring13 (um) | f at 1.4 V, ss 85 C (MHz) | f at 1.4 V, ss -40 C (MHz) |
+|---|---|---|---|---|
+| 4 / 4 | 2 / 2 | 121.38 x 83.20 | 461.52 | not run |
+| 4 / 2 | 3 / 3 | 112.74 x 81.96 | 492.85 | not run |
+| 4.5 / 3 | 3 / 3 | 112.74 x 81.96 | 492.34 | not run |
+| 4 / 2 | 3 / 2 | 104.10 x 85.44 | 517.49 | not run |
+| 4 / 2 | 3.5 / 2 | 104.10 x 85.94 | 528.96 | 514.02 |
+| 4.5 / 2 | 2.5 / 2 | 104.10 x 84.94 | 516.83 | not run |
+| 5 / 2 | 3 / 2 | 104.10 x 85.94 | 554.14 | 552.02 |
+
+- More fingers of the same total width are slower. The extraction gives a narrow finger's source stripe as much resistance as a wide one's, or more (240 to 448 Ohm for 1 um PMOS fingers), and a third finger widens the cell by 0.96 um. Four PMOS fingers put ring13 over its 10000 um2 area limit.
+- Wider fingers are faster. The NMOS stripe carries 94 Ohm at 1 um, 86 Ohm at 1.25 um and 99 Ohm at 1.5 um. PMOS fingers of 2 to 2.3 um get 203 to 204 Ohm per source stripe, and 2.5 um fingers 103 Ohm. In the drawing both are fully contacted stripes strapped at their centre, and we have not found why the extraction halves the figure at 2.5 um.
+- ss, -40 C leans on the PMOS switch and ss, 85 C on the NMOS switch. A larger NMOS switch alone (3.5 um) reaches 529 MHz at 85 C but only 514 MHz at -40 C.
+
+### Attempts
+
+Each attempt is drawn and netlisted from one table (SIZES in blocks/ring13/cells.py, csinv.sch and the dummy switches of delay_dummy.sch, blocks/ring13/study/attempts/attemptN.csv), extracted with `signoff extract signoff/ring13.toml ring13` and run as above. Every attempt passes `signoff run signoff/ring13.toml --only drc,lvs,pex`. The tt row of attempt 9 is the 0.898 V transient of the first lock search by hand (see Open points), measured again from its waveform by speed.py.
+
+| attempt | MPW, W (um) / nf | MNW, W (um) / nf | ring13 (um) | f at 1.4 V, ss 85 C (MHz) | f at 1.4 V, ss -40 C (MHz) | tt 27 C: VCTRL (V), f (MHz) | supply current at tt (mA) | spacing error at tt (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 9 (as committed before) | 4 / 2 | 2 / 2 | 104.10 x 83.20 | 481.56 | 482.88 | 0.8980, 500.35 | 1.857 | -6.70 |
+| 10 | 4.5 / 2 | 3 / 2 | 104.10 x 85.44 | 530.15 | 522.59 | 0.8597, 500.20 | 1.916 | -7.01 |
+| 11 | 5 / 2 | 2 / 2 | 104.10 x 83.70 | 507.56 | 518.10 | 0.8674, 499.67 | 1.869 | -6.63 |
+| 12 | 5 / 2 | 2.5 / 2 | 104.10 x 85.44 | 538.40 | 542.15 | 0.8522, 499.99 | 1.898 | +6.98 |
+
+- Attempt 10 meets both corners, with little margin at -40 C, for 0.059 mA more at tt.
+- Attempt 11 moves the PMOS switch to 2.5 um fingers and keeps the NMOS switch. It is the cheapest (0.013 mA more at tt) and misses both corners, most at 85 C.
+- Attempt 12 is the committed design. It runs 538 to 542 MHz at 1.4 V at ss, 85 C and -40 C and 541.19 MHz at ss, 27 C, for 0.041 mA (2.2 %) more at the tt lock than attempt 9.
+- At ff the lock lies well above the 0.4 V floor. At 85 C attempt 12 runs 392.82 MHz at 0.72 V (and made one TAP0 edge in 8 ns at 0.6 V), and at -40 C it made only two TAP0 edges in 8 ns at 0.80 V, 3.21 ns apart.
+- Larger switches make the ring faster at the tt lock too, so it locks about 46 mV lower than attempt 9, which keeps the added current small.
+- The spacing error at the tt lock stays near 7 ps in every attempt, within 0.4 ps of attempt 9. The gaps alternate in sign from a TAP edge to the next TAPB edge, so most of it is the offset between ring A and ring B. The sign in the table only shows which of the alternating gaps is larger.
+- The NMOS switch's 1.25 um fingers raise the ring tracks by 0.25 um, so the common hop grows from 15.51 to 16.01 um, and the tiler tests that pin it follow.
+
+Not run: lock searches at ss and ff and at tt, -40 C and 85 C, and the lock bench in signoff (its lock table still holds the attempt 9 voltages of the C-only study, so it needs a refresh from the bench's own runs). The transients do not use the kick start, and at the tt lock the period still grows by about 3 ps from one period to the next at 8 ns, so a settled ring locks a few mV higher. Mismatch, start-up and VBP settling were not rerun for attempt 12, and the per-stripe resistance of the extraction was not checked against another extractor.
 
 ## VBP settling
 
@@ -345,7 +415,9 @@ Between attempts we used short runs of a scratch ring deck to see which device m
 ## Open points
 
 - The first run of the lock testbench's search on the whole RC-extracted ring13 (by hand, tt, 27 C, 6 transients) locked at 0.898 V with 6.70 ps of spacing error and 1.856 mA, against 0.831 V, 1.51 ps and 1.696 mA for attempt 9 in this study. Resistance and the drawn hops and routes therefore cost more than the C-only study with estimated wiring shows, and the lock table must be refreshed from extracted ring13 runs. One 8 ns transient of that netlist took 150 s of CPU (KLU, 5 ps step).
-- The supply current after extraction (1.69 to 1.74 mA) is over the 1.2 mA limit, and resizing does not reach it (see Attempts after extraction). The next levers are outside the cell's sizes: the plan's fallback of dropping the 25 dummy clock inverters, a shorter cell for shorter tap routes, and fewer vertical lines on each ring node.
+- signoff's RC extraction gives each source stripe of the PMOS switch 203 to 204 Ohm for fingers of 2 to 2.3 um and 103 Ohm for 2.5 um fingers, drawn alike, and this resistance sets much of the speed at ss (see Speed at the ss corner after RC extraction). It should be checked against another extraction before more sizing leans on it.
+- The lock table still holds the attempt 9 voltages of the C-only study. Attempt 12 locks at tt, 27 C near 0.852 V on the RC-extracted ring13, so the table must be refreshed from the lock bench's runs before the bench judges it.
+- The supply current after extraction (1.69 to 1.74 mA in the C-only study, 1.898 mA at the tt lock of the RC-extracted ring13 with attempt 12) is over the 1.2 mA limit, and resizing does not reach it (see Attempts after extraction). The next levers are outside the cell's sizes: the plan's fallback of dropping the 25 dummy clock inverters, a shorter cell for shorter tap routes, and fewer vertical lines on each ring node.
 - The cell misses the 4 fF target for ring-node wiring (6.12 / 6.14 fF).
 - The two rings are offset by 1.5 to 1.9 ps against the plan's 0.5 ps budget for their difference. The cell is not mirror-symmetric between ring A and ring B (the cross-couplers, tap buffers and clock inverters sit in columns of different neighbours, and the two ring tracks lie at different heights).
 - The extracted figures come from capacitance-only netlists, which R and C extraction shows to be about 8 % fast in stage delay. The benches need R and C, or a reduced netlist with one resistor per device terminal checked against it, and the CI budget must be redone for that.
