@@ -15,8 +15,13 @@ ROW_GAP = 1000          # between the facing edges of the two rows
 CELL_GAP = 2100         # between neighbouring cells of a row, where the row hops jog
 HOP_WIDTH = delay.RING_TRACK
 LEG_EDGE = 300          # outer jog legs to the cell edges
-LEG_SPACING = 600       # ring A leg to ring B leg
-LEG_PAIR = 300          # the two legs of one ring's jog
+LEG_SPACING = 600       # ring A leg to ring B leg of a turning hop
+JOG_SPACING = 450       # ring A leg to ring B leg of a row hop
+# Ring B's outer jog legs pick up about 0.6 fF per node from the neighbouring cells,
+# which offset every TAPB edge by 5 ps, so a VSS shield rises between ring A's legs
+# to give ring A as much. Both heights were matched on the extracted netlist, where
+# ring B carries 0.2 fF more in the bottom row; redo them when the cells change.
+JOG_SHIELD = (5800, 6350)   # shield top above the facing edge, top row and bottom row
 TURN_EDGE = 300         # inner turning leg to the last cell's edge
 DIP_START = 600         # ring A padding dip of a turning hop, from the receiving cell's edge
 DIP_WIDTH = 800
@@ -303,25 +308,39 @@ class _Tiler:
 
     # RING HOPS
 
+    def _jog_legs(self):
+        b1, b2 = LEG_EDGE, self.cell_gap - LEG_EDGE
+        a1, a2 = b1 + JOG_SPACING, b2 - JOG_SPACING
+        if a2 - a1 < 2 * (HOP_WIDTH + tech.METAL_RULES["met2"].spacing):
+            need = 2 * (LEG_EDGE + JOG_SPACING + HOP_WIDTH + tech.METAL_RULES["met2"].spacing)
+            raise RingError(f"a cell gap of {_um(self.cell_gap):g} um holds no row-hop jog; it needs {_um(need):g} um")
+        return {"A": (a1, a2), "B": (b1, b2)}
+
+    def _in_gap(self, frame, origin, direction, top):
+        y0 = 0 if top else -self.row_gap
+        sign = 1 if top else -1
+        return [(origin + direction * u, y0 + sign * v) for u, v in frame]
+
     def _row_hop(self, ring, origin, direction, top):
         """A jog up the gap between two cells; direction +1 runs right along the top row, -1 left along the bottom."""
         height = self.ring_height[ring]
-        b1 = LEG_EDGE
-        a1 = b1 + LEG_SPACING
-        a2 = a1 + LEG_PAIR
-        b2 = a2 + LEG_SPACING
-        if b2 + LEG_EDGE > self.cell_gap:
-            raise RingError(f"a cell gap of {_um(self.cell_gap):g} um holds no row-hop jog; it needs "
-                            f"{_um(b2 + LEG_EDGE):g} um")
-        legs = (a1, a2) if ring == "A" else (b1, b2)
+        legs = self._jog_legs()[ring]
         jog = (self.common - self.cell_gap) // 2
         frame = [(0, height), (legs[0], height), (legs[0], height + jog), (legs[1], height + jog),
                  (legs[1], height), (self.cell_gap, height)]
-        y0 = 0 if top else -self.row_gap
-        sign = 1 if top else -1
-        points = [(origin + direction * u, y0 + sign * v) for u, v in frame]
+        points = self._in_gap(frame, origin, direction, top)
         label = ((points[2][0] + points[3][0]) // 2, points[2][1])
         return points, label
+
+    def _jog_shield(self, origin, direction, top):
+        """met2 from the VSS rail up between ring A's legs; returns its points, the first on the rail."""
+        rail = self.stage_pins["VSS"][1].center().y
+        height = JOG_SHIELD[0 if top else 1]
+        jog = (self.common - self.cell_gap) // 2
+        if height > self.ring_height["A"] + jog - HOP_WIDTH // 2 - tech.METAL_RULES["met2"].spacing:
+            raise RingError(f"a jog shield {_um(height):g} um high meets the top of ring A's jog")
+        middle = sum(self._jog_legs()["A"]) // 2
+        return self._in_gap([(middle, rail), (middle, height)], origin, direction, top)
 
     def _turn(self, ring):
         """Right-hand turning hop, from the last top cell to the first bottom cell."""
@@ -365,11 +384,14 @@ class _Tiler:
         if (self.common - self.cell_gap) % (2 * tech.GRID_NM):
             raise RingError(f"common hop length {_um(self.common):g} um leaves a row-hop jog off the grid")
 
+        self.jog_shields = []
         for hop in hops:
             stage = int(hop.node[2:])
             if stage in self.top_stages[:-1]:
                 _, pins = self.placed[stage]
                 hop.points, hop.label = self._row_hop(hop.ring, pins[f"OUT{hop.ring}"][1].right, 1, True)
+                if hop.ring == "A":
+                    self.jog_shields.append(self._jog_shield(pins["OUTA"][1].right, 1, True))
             elif stage == last_top:
                 hop.points, hop.label = self._turn(hop.ring)
             elif stage == self.stages - 1:
@@ -379,6 +401,8 @@ class _Tiler:
             else:
                 _, pins = self.placed[stage]
                 hop.points, hop.label = self._row_hop(hop.ring, pins[f"OUT{hop.ring}"][1].left, -1, False)
+                if hop.ring == "A":
+                    self.jog_shields.append(self._jog_shield(pins["OUTA"][1].left, -1, False))
             hop.length = hop.measure()
             if hop.length != self.common:
                 raise RingError(f"hop {hop.node} came out {_um(hop.length):g} um, not {_um(self.common):g} um")
@@ -389,6 +413,9 @@ class _Tiler:
         for hop in self.hops:
             _wire(self.cell, "met2", hop.points, HOP_WIDTH)
             wiring.label(self.cell, "met2", _um(hop.label[0]), _um(hop.label[1]), hop.node)
+        for points in self.jog_shields:
+            _wire(self.cell, "met2", points, HOP_WIDTH)
+            wiring.via_stack(self.cell, _um(points[0][0]), _um(points[0][1]), "met1", "met2", long_axis="y")
 
     # TAP ROUTES
 
