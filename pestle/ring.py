@@ -21,7 +21,7 @@ JOG_SPACING = 450       # ring A leg to ring B leg of a row hop
 # which offset every TAPB edge by 5 ps, so a VSS shield rises between ring A's legs
 # to give ring A as much. Both heights were matched on the extracted netlist, where
 # ring B carries 0.2 fF more in the bottom row; redo them when the cells change.
-JOG_SHIELD = (5800, 6350)   # shield top above the facing edge, top row and bottom row
+JOG_SHIELD = (5570, 6120)   # shield top above the facing edge, top row and bottom row
 TURN_EDGE = 300         # inner turning leg to the last cell's edge
 DIP_START = 600         # ring A padding dip of a turning hop, from the receiving cell's edge
 DIP_WIDTH = 800
@@ -362,6 +362,29 @@ class _Tiler:
         label = (points[1][0], (points[1][1] + points[2][1]) // 2)
         return points, label
 
+    def _turn_shields(self):
+        """VSS shields beside the right turning hops in the bottom row, from that row's VSS rail.
+
+        Without them a turning node carried 0.3 to 0.7 fF less than a row-hop
+        node and stage 6 ran about 2 ps fast. Ring A's shield follows the inner
+        side of its hop round the dip, ring B's the outer side.
+        """
+        edge = self.top_x(self.top_count) + self.width
+        back = edge - self.pitch // 2
+        rail = -self.row_gap - self.stage_pins["VSS"][1].center().y
+        step = HOP_WIDTH + tech.METAL_RULES["met2"].spacing
+        low_a = -self.row_gap - self.ring_height["A"]
+        low_b = -self.row_gap - self.ring_height["B"]
+        depth = (self.common - (2 * TURN_EDGE + self.pitch // 2 + 2 * self.ring_height["A"] + self.row_gap)) // 2
+        x_a, x_b = edge + TURN_EDGE - step, edge + TURN_EDGE + LEG_SPACING + step
+        dip_far, dip_near = back + DIP_START + DIP_WIDTH + step, back + DIP_START - step
+        top = low_a + depth + step
+        # Each shield lands on the rail two steps away from its hop, where the via pad has room.
+        inner = [(x_a - 2 * step, rail), (x_a, rail), (x_a, low_a + step), (dip_far, low_a + step), (dip_far, top),
+                 (dip_near, top), (dip_near, low_a + step)]
+        outer = [(x_b + 2 * step, rail), (x_b, rail), (x_b, low_b - step), (back + step, low_b - step)]
+        return [inner, outer]
+
     def _mirror(self, points):
         return [(self.full_width - x, y) for x, y in reversed(points)]
 
@@ -384,14 +407,14 @@ class _Tiler:
         if (self.common - self.cell_gap) % (2 * tech.GRID_NM):
             raise RingError(f"common hop length {_um(self.common):g} um leaves a row-hop jog off the grid")
 
-        self.jog_shields = []
+        self.hop_shields = []
         for hop in hops:
             stage = int(hop.node[2:])
             if stage in self.top_stages[:-1]:
                 _, pins = self.placed[stage]
                 hop.points, hop.label = self._row_hop(hop.ring, pins[f"OUT{hop.ring}"][1].right, 1, True)
                 if hop.ring == "A":
-                    self.jog_shields.append(self._jog_shield(pins["OUTA"][1].right, 1, True))
+                    self.hop_shields.append(self._jog_shield(pins["OUTA"][1].right, 1, True))
             elif stage == last_top:
                 hop.points, hop.label = self._turn(hop.ring)
             elif stage == self.stages - 1:
@@ -402,10 +425,12 @@ class _Tiler:
                 _, pins = self.placed[stage]
                 hop.points, hop.label = self._row_hop(hop.ring, pins[f"OUT{hop.ring}"][1].left, -1, False)
                 if hop.ring == "A":
-                    self.jog_shields.append(self._jog_shield(pins["OUTA"][1].left, -1, False))
+                    self.hop_shields.append(self._jog_shield(pins["OUTA"][1].left, -1, False))
             hop.length = hop.measure()
             if hop.length != self.common:
                 raise RingError(f"hop {hop.node} came out {_um(hop.length):g} um, not {_um(self.common):g} um")
+        for points in self._turn_shields():
+            self.hop_shields += [points, [(self.full_width - x, y) for x, y in points]]
         self.hops = hops
         return hops
 
@@ -413,7 +438,7 @@ class _Tiler:
         for hop in self.hops:
             _wire(self.cell, "met2", hop.points, HOP_WIDTH)
             wiring.label(self.cell, "met2", _um(hop.label[0]), _um(hop.label[1]), hop.node)
-        for points in self.jog_shields:
+        for points in self.hop_shields:
             _wire(self.cell, "met2", points, HOP_WIDTH)
             wiring.via_stack(self.cell, _um(points[0][0]), _um(points[0][1]), "met1", "met2", long_axis="y")
 
