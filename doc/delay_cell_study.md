@@ -234,6 +234,66 @@ One row by hand: the 40 mismatch samples at 8 ns are 320 ns at 3.24 s per ns (2.
 - Merging parallel devices in our own extraction (20 of 38 instances per cell) would bring that to about 70 core-minutes (projection, proportional to instances).
 - With R and C, which the comparison above requires, the rate roughly doubles. The reduced netlist of one resistor per device terminal is the lever to weigh next, together with merging.
 
+## A/B offset after RC extraction
+
+On the RC-extracted ring13 every TAP-to-TAPB gap came out about 5 ps long and every TAPB-to-TAP gap about 5 ps short (6.70 ps worst at tt, 27 C), against 1.0 to 1.9 ps in the C-only study of the cell.
+
+### Cause
+
+The offset comes from capacitance, not resistance. Each row hop is padded to the common hop length by a jog of two 6.7 um legs in the gap between two cells. Ring A's track is the lower one, so its jog must nest inside ring B's. Ring B's legs then run 0.3 um from the neighbouring cells (their VDD stripes and the next stage's PMOS source node, x(k+1)_xa_sp), while ring A's legs face ring B's legs and each other. In signoff's extraction each NB node of a row hop carried 0.61 fF more than its NA node (0.73 fF in the bottom row), against 0.08 fF for the delay cell alone and 0.2 fF at the turning hops.
+
+The heavier NB node crosses VDD/2 later within each transition of its pair, while the stage delays themselves hardly change (the two kinds of transition differ by under 1 ps). Between TAPk and TAPBk the edge passes every stage once, so the offset is the same at every stage and follows the sum over all 26 nodes of the NA-to-NB difference, about 0.6 to 0.7 ps per fF.
+
+We checked this on the extracted netlist before changing the layout, at tt, 27 C, VCTRL 0.898 V (scratch decks described under Runs):
+
+| netlist | f (MHz) | spacing (ps) |
+|---|---|---|
+| as extracted | 500.35 | 6.70 |
+| resistor networks of the 26 ring nodes shorted | 517.11 | 6.36 |
+| every resistor shorted (C only) | 572.42 | 5.89 |
+| C only, every coupling of a ring node moved to ground | 625.98 | 4.71 |
+| as above, each NA node brought to its NB node's total capacitance | 618.36 | 0.80 |
+| R and C, each NA node brought to its NB node's total by a capacitor to ground | 494.74 | 3.36 |
+
+The resistor networks of nb5 and na5 do differ (57 kOhm against 20 kOhm in all), but the 35.7 kOhm piece of nb5 lies in parallel with 0.9 kOhm between the two cross-coupler drains. From the ring node to each gate the two rings differ by about 75 Ohm, one micron of li1 gate line.
+
+### Fix
+
+Both changes are in pestle/ring.py. The cells, the ring tracks and pins, the pitch and the hop length are unchanged.
+
+- Row hops (attempt 1). Ring A's legs move 0.15 um towards ring B's, and a VSS shield rises from the bottom rail between them, with a via onto the rail in the cell gap. Its height sets ring A's capacitance.
+- Turning hops (attempt 2). After attempt 1 the turning nodes N6 and N12 were 0.3 to 0.7 fF lighter than the row-hop nodes, and stage 6 ran about 2 ps fast. VSS shields now follow the two turning hops in the bottom row at minimum spacing, ring A's on its inner side round the dip and ring B's on its outer side, each landing on that row's VSS rail. The row shields came down from 5.8 um and 6.35 um to 5.57 um (top row) and 6.12 um (bottom row) above the facing edge.
+
+| total capacitance of NA / NB (fF) | top row | bottom row | N6 | N12 |
+|---|---|---|---|---|
+| before | 7.77 / 8.38 | 7.87 / 8.59 | 8.06 / 8.28 | 8.21 / 8.39 |
+| attempt 2 | 8.68 / 8.56 | 8.90 / 8.77 | 8.93 / 9.03 | 8.98 / 9.11 |
+
+Ring A is left about 0.12 fF above ring B in the rows, because part of what ring B picks up couples to moving nodes (the next stage's PMOS source node, and the TAPA line inside the cell) rather than to a supply, and that setting levelled the offset in simulation. Each shield height was matched on the extraction, so they must be redone when the cells change.
+
+### Runs
+
+Each figure comes from `signoff extract signoff/ring13.toml ring13` (build/extracted/ring13.spice) and one scratch deck per run, not committed: the extracted ring13, 24 fF on each of the 26 tap lines, 11.794 fF on PLLCLK, `.ic v(xdut.na0)=0 v(xdut.nb0)=1.8` with the transient started from the operating point, `.options klu`, `tran 5p 8n`, run by `ngspice -b deck.sp` with the study's .spiceinit. The frequency comes from the last whole TAP0 period, the spacing error is taken over that period as in the study, and the supply current is the mean over the last two periods. VCTRL was set by hand to within 2 MHz of 500 MHz.
+
+| ring13 | case | VCTRL (V) | f (MHz) | spacing (ps) | supply current (mA) |
+|---|---|---|---|---|---|
+| before | tt, 27 C | 0.898 | 500.35 | 6.70 | 1.857 |
+| before | ss, 85 C | 1.4 | 481.56 | 8.29 | 2.268 |
+| before | ff, -40 C | 0.8861 | 499.81 | 5.24 | 1.848 |
+| attempt 1 | tt, 27 C | 0.930 | 500.06 | 4.05 | 1.907 |
+| attempt 1 | ss, 85 C | 1.4 | 469.83 | 4.40 | 2.246 |
+| attempt 1 | ff, -40 C | 0.8947 | 500.60 | 3.09 | 1.876 |
+| attempt 2 | tt, 27 C | 0.935 | 499.79 | 2.23 | 1.915 |
+| attempt 2 | ss, 85 C | 1.4 | 468.16 | 2.26 | 2.243 |
+| attempt 2 | ff, -40 C | 0.8954 | 499.74 | 2.88 | 1.876 |
+
+- At ss, 85 C the RC-extracted ring13 does not reach 500 MHz at all. It runs 481.6 MHz at 1.4 V as drawn before, and the added capacitance brings that to 468.2 MHz. The ss rows therefore give the spacing at 1.4 V.
+- The shields cost 0.058 mA and 37 mV of VCTRL at the tt lock.
+- What remains after attempt 2 is no longer an offset between the rings. The supply drop along the rows spreads the tap buffers' delay from gate to tap line over 3.5 ps, fastest in the left end cells (stages 0 and 12) next to the VDD pin and slowest at stages 4 and 5. With the VDD and VSS networks shorted that spread falls to 1.1 ps, but the worst gap stays at 2.37 ps (tt), set by stage 6, which still runs about 1 ps fast, and by the way signoff spreads capacitance (next point).
+- signoff places a net's capacitance in four equal pieces on nodes chosen in name order by their share of Magic's capacitance. For a ring node one piece of about 2.1 fF lands on a single device terminal behind 0.4 to 0.7 kOhm of contact and gate resistance: the tap-buffer PMOS gate in the top row, a switch drain in the bottom row, the cross-coupled PMOS gate on some nodes. Which terminal it is flips with changes of a fraction of a percent. Moving the vias of the turning shields by 0.28 um moved NB1's piece from the tap-buffer gate to the cross-coupler gate, and TAPB1's edge by about 2 ps (the 2 ps gaps around TAPB1 in attempt 2). Figures under about 2 ps should be read with that in mind.
+- Not run: the other six cases, mismatch, the lock bench through signoff (these decks start from the operating point without its VBP kick), start-up patterns and the planted faults. The two fault patches were only checked to apply (`git apply --check`). `signoff run signoff/ring13.toml --only drc,lvs,pex` passes on ring13 and the cells, and `make test` passes.
+
+
 ## Schematic-level study (attempts 1 to 5)
 
 The sections below are the study of the cell at schematic level, with 3 fF of wiring on every ring node and the kit symbols' drain and source areas. Attempt 5 was chosen there, before the first extraction.
@@ -353,3 +413,4 @@ Between attempts we used short runs of a scratch ring deck to see which device m
 - The gain at lock spreads from 0.47 GHz/V (ss, 85 C) to 2.64 GHz/V (ff, -40 C), wider than the plan's loop-filter sizing assumed.
 - The wiring estimate takes every fringe in full and its routes over substrate, so it is an upper bound. The ring13 layout will replace it with extraction.
 - At schematic level, the kit symbols' nrd and nrs make the schematic slower than a netlist that carries only areas and perimeters (701.7 MHz instead of 657.1 MHz at 1.4 V, ss, 85 C for attempt 5, one run with nrd and nrs removed by hand).
+- At ss, 85 C the RC-extracted ring13 does not reach 500 MHz: 481.6 MHz at VCTRL = 1.4 V as first drawn and 468.2 MHz with the hop shields (see A/B offset after RC extraction), so the lock_vctrl row fails there as drawn.
