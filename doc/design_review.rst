@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), E1 and E2 from the first extraction of the delay cell, D1 to D5 from one fresh review of the plan's step after that extraction (the reviewer saw only the requirements and the plan), E3 to E8 from the extracted delay-cell study, and F1 to F10 from one fresh review of the plan changes made after that study (the reviewer saw only the specification and the plan with its changes). Where the covering run belongs to later work, the pending row that stands for it is named.
+The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), E1 and E2 from the first extraction of the delay cell, D1 to D5 from one fresh review of the plan's step after that extraction (the reviewer saw only the requirements and the plan), E3 to E8 from the extracted delay-cell study, F1 to F10 from one fresh review of the plan changes made after that study (the reviewer saw only the specification and the plan with its changes), and L1 to L8 from the first lock-bench runs on the RC-extracted ring13. Where the covering run belongs to later work, the pending row that stands for it is named.
 
 Findings on the plan
 --------------------
@@ -323,3 +323,56 @@ Review of the changes after the extracted study
      - low
      - A via stack to met4 inside cell 0 and a shielded route over the left dummy.
      - Plan changes, PLLCLK route; ring13:lvs:ring13 (pending).
+
+Findings from the first lock runs on the extracted ring13
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The RC-extracted ring13 saturated below 500 MHz at ss: 481.6 MHz at VCTRL = 1.4 V and 484.7 MHz at 1.8 V at ss 85 C, 482.9 MHz at 1.4 V at ss -40 C, so lock_vctrl failed at the three ss points.
+     - high
+     - Switches of 5 um (PMOS, 2.5 um fingers) and 2.5 um (NMOS, 1.25 um fingers), attempt 12 of the delay-cell study: 538.4 and 542.2 MHz at 1.4 V before the hop shields.
+     - lock_vctrl at the ss points; the study's section on speed at the ss corner.
+   * - L2
+     - Ring B's outer jog legs of the row hops carried about 0.6 fF more per node than ring A's inner legs, so every TAPB edge lagged by about 5 ps and the spacing error was 6.7 ps at tt.
+     - high
+     - A VSS shield between ring A's jog legs and VSS shields beside the bottom-row turning hops.
+     - spacing at tt, ss_hot and ff_cold; the study's section on the A/B offset.
+   * - L3
+     - The plan's search simulates both bracket ends before its secant steps, so a lock point took four to seven transients of about 140 s of CPU each on the RC-extracted ring13, and the lock bench alone would take over 100 core-minutes.
+     - high
+     - The search simulates the table's voltage first, steps along the table's slope, and the table is written from the bench's own runs, so an unchanged layout locks in one transient per point.
+     - Search tests of the lock bench (table first, slope steps, stalled low end, count); the CPU and CI times in the datasheet notes.
+   * - L4
+     - With ngspice's default solver an 8 ns transient of the RC-extracted ring13 had reached 4.4 ns after 12 minutes of CPU; KLU took 137 s.
+     - medium
+     - The lock deck sets .options klu itself.
+     - Every lock-bench log (the solver line).
+   * - L5
+     - signoff runs each corner's own temperature again besides the nine lock_vctrl points, so the lock bench makes 12 runs, three of which repeat a point.
+     - low
+     - None: the rows and corners are the specification's. The repeated runs are in the CI time.
+     - CI time in the datasheet notes.
+   * - L6
+     - The supply rails of ring13 drop enough to cost 2.2 to 2.5 % of frequency and to spread the tap-buffer delays over 3.5 ps along the row.
+     - low
+     - None yet: within the speed margin of attempt 12 and under the spacing limit.
+     - Spacing at the three corners; the study's open points.
+   * - L7
+     - Attempt 12 leans on the extraction giving 2.5 um PMOS fingers 103 Ohm per source stripe against 203 Ohm for 2 to 2.3 um fingers, which the drawing does not explain.
+     - medium
+     - None yet: to be checked against another extraction before more sizing leans on it.
+     - The study's open points.
+   * - L8
+     - The half_width_stage patch copies the csinv schematic with fixed widths, so a resize left the fault's stage at the old widths and its LVS failed, which no test saw.
+     - medium
+     - The patch follows attempt 12, and a test holds its widths at half of csinv's.
+     - tests/test_faults.py (test_half_stage_follows_the_product_sizes).

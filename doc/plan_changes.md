@@ -112,3 +112,11 @@ On the RC-extracted ring13 one 8 ns transient costs about 140 s of CPU (KLU, 5 p
 The table is written from the bench's own runs on the extracted ring (`python3 -m pestle.lock refresh` on the run folders of `signoff sim signoff/ring13.toml lock`), with the lock voltage, the VBP kick of the locked transient and the slope between its last two transients. Because a run is deterministic, an unchanged layout locks in one transient, and a planted fault or a stale table costs two to four. The table has to be refreshed whenever the layout or the cell changes, and the CI time shows when it was not.
 
 The lock bench gives ngspice `.options klu` in its own deck rather than in the configuration's [spice] options, so that every run of the deck, in signoff or by hand, uses the same solver.
+
+## Switch sizes after RC extraction
+
+On the whole ring13 extracted with resistance, the ring saturated below 500 MHz at ss (481.6 MHz at VCTRL = 1.4 V, ss 85 C, and 484.7 MHz at 1.8 V), because the switches and the resistance of their source stripes set the period once the sources are fully on. The switches grow to 5 um (PMOS, two 2.5 um fingers) and 2.5 um (NMOS, two 1.25 um fingers), attempt 12 of the delay-cell study, which runs 538.4 MHz at 1.4 V at ss 85 C and 542.2 MHz at ss -40 C before the hop shields below. The supply current at the tt lock rises by about 2 %, because the faster ring locks at a lower VCTRL. The ring tracks move up by 0.25 um and the common hop grows from 15.51 to 16.01 um.
+
+## Shields of the row and turning hops
+
+Each row hop is padded to the common length by a jog in the gap between two cells, and ring A's jog sits inside ring B's. Ring B's outer legs ran beside the neighbouring cells and carried about 0.6 fF more per node than ring A's, which put every TAPB edge about 5 ps behind the TAP edges (6.7 ps of spacing error at tt). A VSS shield now rises between ring A's jog legs, and VSS shields run beside both turning hops in the bottom row, so that every ring node sees the same neighbourhood. On attempt 9 this brought the spacing error to 2.2 to 2.9 ps at tt 27 C, ss 85 C and ff -40 C, for 0.058 mA more at the tt lock and 2.8 % less top frequency at ss.
