@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), E1 and E2 from the first extraction of the delay cell, D1 to D5 from one fresh review of the plan's step after that extraction (the reviewer saw only the requirements and the plan), E3 to E8 from the extracted delay-cell study, F1 to F10 from one fresh review of the plan changes made after that study (the reviewer saw only the specification and the plan with its changes), and L1 to L8 from the first lock-bench runs on the RC-extracted ring13. Where the covering run belongs to later work, the pending row that stands for it is named.
+The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), E1 and E2 from the first extraction of the delay cell, D1 to D5 from one fresh review of the plan's step after that extraction (the reviewer saw only the requirements and the plan), E3 to E8 from the extracted delay-cell study, F1 to F10 from one fresh review of the plan changes made after that study (the reviewer saw only the specification and the plan with its changes), L1 to L8 from the first lock-bench runs on the RC-extracted ring13, and M1 to M9 from one fresh review of the plan changes made in that step (the reviewer saw only the specification and the plan with its changes). Where the covering run belongs to later work, the pending row that stands for it is named.
 
 Findings on the plan
 --------------------
@@ -376,3 +376,61 @@ Findings from the first lock runs on the extracted ring13
      - medium
      - The patch follows attempt 12, and a test holds its widths at half of csinv's.
      - tests/test_faults.py (test_half_stage_follows_the_product_sizes).
+
+Review of the changes after the first lock runs
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - At 17.5 s per ns on the RC-extracted ring13, the benches the plan still needs (mismatch with 40 samples, jitter over 400 ns at three corners, the latched start-up repeat) add about 490 core-minutes to the lock bench, about five hours on two cores.
+     - high
+     - The lock bench reuses its locked transient as the measuring one and locks in one transient from a fresh table. The mismatch and jitter benches are not built, and the budget has to be redone before they are: a reduced RC netlist through `extracted`, checked against signoff's at the lock point, is the lever the plan names.
+     - The CPU and CI times in the datasheet notes; ring13:spec:spacing_mc and ring13:spec:jitter (pending).
+   * - M2
+     - The hop shields leave 2.2 to 2.9 ps of systematic spacing error against the plan's 2.0 ps budget, and by the plan's own mismatch arithmetic that moves mean + 3 sigma to about 10.3 to 10.8 ps against 9.6 ps.
+     - high
+     - None yet: a shield outside ring B's legs and along the whole of both turning hops would even the neighbourhoods further. The spacing row itself holds.
+     - spacing at the three corners; ring13:spec:spacing_mc (pending).
+   * - M3
+     - With the shields, ring13 runs about 523 MHz at 1.4 V at ss 85 C, under the plan's 550 MHz target, and the ss gain at lock is low (about 0.17 GHz/V at ss 85 C), so a slow mismatch sample at ss may not lock below 1.4 V.
+     - high
+     - None yet: lock_vctrl holds at the nominal nine points. The lowest gain goes to the loop-filter sizing, and the ss spread of the samples is not measured.
+     - lock_vctrl at the ss points; the slope column of the lock table; ring13:spec:spacing_mc (pending).
+   * - M4
+     - A stale lock table costs two to four transients per point, up to about 84 core-minutes over the 12 runs, and nothing but the CI time would show it.
+     - medium
+     - CI fails with a message naming the table when any point of the sign-off run took more than one transient. A run that locks in one transient keeps the table's slope, and the kick written is the one the locked transient used.
+     - tests/test_lock_search.py (stale check, refresh); the stale check in .ci/run.
+   * - M5
+     - A failed operating point under KLU could be read as a stalled ring and move the bracket away from the lock.
+     - medium
+     - The bench already fails with a named error on a failed operating point and never counts it as 0 Hz. A retry with the default solver is not built.
+     - tests/test_lock_search.py (failed operating point).
+   * - M6
+     - The supply-current cost of the changes is given at tt only, and the two figures given for the shields do not agree with 23 uA per fF.
+     - medium
+     - The lock bench reports idd_ma at tt, ss_hot and ff_cold on the final netlist.
+     - supply_current at the three corners (datasheet).
+   * - M7
+     - With KLU only in the lock deck, the later mismatch and jitter decks could fall back to the default solver, about five times slower.
+     - medium
+     - KLU is set in the configuration's [spice] options as well as in the lock deck.
+     - signoff/ring13.toml.
+   * - M8
+     - The detoured_feedback patch could short a feedback node to one of the new VSS shields and fail for the wrong reason.
+     - low
+     - Checked: the patched copy extracts and matches its schematic, and its spacing error is about 32 ps at tt.
+     - The detoured_feedback fault of the sign-off run.
+   * - M9
+     - The plan shares the lock table with the Verilog-A model, which needs a curve of frequency against VCTRL, not a search seed.
+     - low
+     - The model is not written. Its curve must come from its own table, not from the search seed.
+     - views:verilog_a (pending).
