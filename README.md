@@ -31,7 +31,7 @@ make test       # installs the Python packages if missing, then runs pytest
 | path | contents |
 |---|---|
 | pestle/ | layout primitives (magic, wiring, delay, pair, mirror, guard, ring), the readout sizing (sizing) and Y-line sampling model (vernier), the lock table of the lock testbench (lock), the wiring estimate (estimate), the layout check of ring13 (layout_check), the LEF writer (lef) and edge analysis with the lock post script (taps) |
-| blocks/ring13/ | schematics and symbols of ring13 and its cells, and the layout scripts (cells.py, ring13.py) |
+| blocks/ring13/ | schematics and symbols of ring13 and its cells, and the layout scripts (cells.py, ring13.py), the lock testbench (lock_tb.sch) with its lock table, and the datasheet (datasheet.md) with its generator (datasheet.py) |
 | blocks/ring13/study/ | the delay-cell study: deck templates, driver and result tables |
 | lef/ | the LEF view of ring13 as handed over, a copy of build/lef/ring13.lef |
 | signoff/ | the specification (copied from the lock), the sign-off configuration and the pending list |
@@ -62,8 +62,8 @@ and commit lef/ring13.lef.
 The lock bench (blocks/ring13/lock_tb.sch) starts its search for 500 MHz at the voltage, VBP kick and slope that blocks/ring13/lock_table.csv gives for the corner and temperature. The table is written from the bench's own runs on the extracted ring13, so an unchanged layout locks in one transient per point. After a change to the cell, the sizes or the tiler, the table is stale: the search still finds the lock, but each point then costs two to five transients and CI runs longer. Refresh it with
 
 ```
-signoff sim signoff/ring13.toml lock
+signoff sim signoff/ring13.toml lock --at temp=-40,27,85
 python3 -m pestle.lock refresh build/signoff/ring13.sim.lock/spec/lock/*_temp_* --output blocks/ring13/lock_table.csv
 ```
 
-and commit the table.
+and commit the table. CI fails when any lock point of the sign-off run took more than one transient (`python3 -m pestle.lock stale`). The two spacing faults (tests/faults/half_width_stage.patch and detoured_feedback.patch) carry the lock table of their faulted ring, whose tt 27 C, ss 85 C and ff -40 C rows come from the fault runs of `signoff run signoff/ring13.toml --only faults` (build/signoff/ring13/faults/NAME/run/spec/lock/). After a refresh the patches no longer apply (tests/test_faults.py says so), and their tables are rebuilt the same way.

@@ -10,7 +10,7 @@ Files: [frequency.png](datasheet/frequency.png), [frequency.csv](datasheet/frequ
 
 Command: `python3 blocks/ring13/datasheet.py sweep`
 
-- netlist build/extracted/ring13.spice (sha256 43d50801dbff, checkout at commit 32e89f6)
+- netlist build/extracted/ring13.spice (sha256 98e4ebbe02cf, checkout at commit a8c7608)
 - corners tt 27 C, ss 85 C, ff -40 C, VDD 1.8 V
 - VCTRL 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 1, 1.2, 1.4 V
 - one 8 ns transient per point, step 5 ps, from the operating point with NA0 at 0 V and NB0 at VDD (.ic), KLU
@@ -19,18 +19,18 @@ Command: `python3 blocks/ring13/datasheet.py sweep`
 | VCTRL (V) | f at tt 27 C (MHz) | f at ss 85 C (MHz) | f at ff -40 C (MHz) |
 |---|---|---|---|
 | 0.600 | no period | no period | no period |
-| 0.700 | no period | 218.852 | no period |
-| 0.750 | 294.344 | 313.492 | no period |
-| 0.800 | 396.773 | 384.333 | 308.340 |
-| 0.850 | 467.669 | 422.801 | 425.292 |
-| 0.900 | 501.278 | 442.411 | 523.205 |
-| 1.000 | 529.398 | 462.010 | 590.834 |
-| 1.200 | 547.978 | 476.713 | 617.452 |
-| 1.400 | 553.505 | 481.561 | 623.509 |
+| 0.700 | no period | 201.597 | no period |
+| 0.750 | 280.039 | 307.468 | no period |
+| 0.800 | 396.268 | 392.746 | 299.305 |
+| 0.850 | 483.440 | 445.845 | 427.319 |
+| 0.900 | 530.359 | 472.453 | 539.373 |
+| 1.000 | 568.056 | 498.818 | 632.563 |
+| 1.200 | 592.856 | 518.606 | 668.388 |
+| 1.400 | 600.351 | 525.222 | 676.653 |
 
 The frequency is that of the last period of TAP0 in each transient, and "no period" marks a transient with fewer than two rising edges of TAP0 in 8 ns. Where only two rising edges fall in the transient, the one period measured includes the start-up (open markers in the plot, no f_previous_mhz in the table).
 
-frequency.csv also holds the frequency of the period before the last (f_previous_mhz) and the supply current over the last period. The two frequencies differ by up to 2.84 MHz, because VBP is still settling at the end of the transient.
+frequency.csv also holds the frequency of the period before the last (f_previous_mhz) and the supply current over the last period. The two frequencies differ by up to 3.32 MHz, because VBP is still settling at the end of the transient.
 
 ### Tap phase errors
 
@@ -38,17 +38,16 @@ frequency.csv also holds the frequency of the period before the last (f_previous
 
 Files: [phase_errors.png](datasheet/phase_errors.png), [phase_errors.csv](datasheet/phase_errors.csv).
 
-Command: `python3 blocks/ring13/datasheet.py phases --lock-runs /work/main/build/signoff/ring13.sim.lock/spec/lock --lock-folder '{name}_temp_{temp}'`
+Command: `python3 blocks/ring13/datasheet.py phases --lock-runs /work/runs/full1/spec/lock --lock-folder '{name}'`
 
-- lock-bench runs in /work/main/build/signoff/ring13.sim.lock/spec/lock (checkout at commit 5f11ccc), folders tt_temp_27, ff_cold_temp_-40
+- lock-bench runs in /work/runs/full1/spec/lock (no git checkout), folders tt, ss_hot, ff_cold
 - each tap's rising edge against k T/26 after the first edge, k its place in the single-edge order, T the period that the lock bench wrote with the edges
 
 | corner | period (ps) | worst phase error (ps) | worst adjacent spacing error (ps) | single-edge order |
 |---|---|---|---|---|
-| tt 27 C | 1999.09 | 5.686 | 6.613 (TAPB5 to TAP6) | yes |
-| ff -40 C | 2000.66 | 4.062 | 5.429 (TAP8 to TAPB9) | yes |
-
-Not drawn: ss 85 C, no tap_edges.txt in /work/main/build/signoff/ring13.sim.lock/spec/lock/ss_hot_temp_85 (no error in run.log, so the run was stopped or is still going).
+| tt 27 C | 2000.77 | 1.902 | 2.235 (TAP6 to TAPB7) | yes |
+| ss 85 C | 2000.17 | 1.647 | 2.351 (TAPB11 to TAP12) | yes |
+| ff -40 C | 2000.19 | 4.052 | 2.799 (TAPB0 to TAP1) | yes |
 
 ### Transfer curve and DNL of the Y-line model
 
@@ -56,17 +55,16 @@ Not drawn: ss 85 C, no tap_edges.txt in /work/main/build/signoff/ring13.sim.lock
 
 Files: [readout.png](datasheet/readout.png), [readout.csv](datasheet/readout.csv).
 
-Command: `python3 blocks/ring13/datasheet.py readout --lock-runs /work/main/build/signoff/ring13.sim.lock/spec/lock --lock-folder '{name}_temp_{temp}'`
+Command: `python3 blocks/ring13/datasheet.py readout --lock-runs /work/runs/full1/spec/lock --lock-folder '{name}'`
 
-- lock-bench runs in /work/main/build/signoff/ring13.sim.lock/spec/lock (checkout at commit 5f11ccc), folders tt_temp_27, ff_cold_temp_-40
+- lock-bench runs in /work/runs/full1/spec/lock (no git checkout), folders tt, ss_hot, ff_cold
 - pestle.vernier with an ideal Y line calibrated to each run's period, trigger swept in 0.1 ps steps over one period from the TAP0 edge
 
 | corner | bins | worst DNL (LSB) | widest dead zone (ps) |
 |---|---|---|---|
-| tt 27 C | 104 | 0.2958 | 0.0000 |
-| ff -40 C | 104 | 0.1595 | 0.0000 |
-
-Not drawn: ss 85 C, no tap_edges.txt in /work/main/build/signoff/ring13.sim.lock/spec/lock/ss_hot_temp_85 (no error in run.log, so the run was stopped or is still going).
+| tt 27 C | 104 | 0.1433 | 0.0000 |
+| ss 85 C | 104 | 0.1436 | 0.0000 |
+| ff -40 C | 104 | 0.1622 | 0.0000 |
 
 ### One tap line at 24.2 fF
 
