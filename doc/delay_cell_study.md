@@ -476,13 +476,13 @@ Between attempts we used short runs of a scratch ring deck to see which device m
 
 - The first run of the lock testbench's search on the whole RC-extracted ring13 (by hand, tt, 27 C, 6 transients) locked at 0.898 V with 6.70 ps of spacing error and 1.856 mA, against 0.831 V, 1.51 ps and 1.696 mA for attempt 9 in this study. Resistance and the drawn hops and routes therefore cost more than the C-only study with estimated wiring shows, and the lock table must be refreshed from extracted ring13 runs. One 8 ns transient of that netlist took 150 s of CPU (KLU, 5 ps step).
 - signoff's RC extraction gives each source stripe of the PMOS switch 203 to 204 Ohm for fingers of 2 to 2.3 um and 103 Ohm for 2.5 um fingers, drawn alike, and this resistance sets much of the speed at ss (see Speed at the ss corner after RC extraction). It should be checked against another extraction before more sizing leans on it.
-- The lock table still holds the attempt 9 voltages of the C-only study. Attempt 12 locks at tt, 27 C near 0.852 V on the RC-extracted ring13, so the table must be refreshed from the lock bench's runs before the bench judges it.
+- The lock table is now written from the lock bench's own runs on the RC-extracted ring13 of attempt 12 with the hop shields (tt, 27 C locks at 0.8638 V), and every point of the sign-off run locks in one transient from it. The ring13 datasheet gives the figures.
 - The supply current after extraction (1.69 to 1.74 mA in the C-only study, 1.898 mA at the tt lock of the RC-extracted ring13 with attempt 12) is over the 1.2 mA limit, and resizing does not reach it (see Attempts after extraction). The next levers are outside the cell's sizes: the plan's fallback of dropping the 25 dummy clock inverters, a shorter cell for shorter tap routes, and fewer vertical lines on each ring node.
 - The cell misses the 4 fF target for ring-node wiring (6.12 / 6.14 fF).
 - The two rings are offset by 1.5 to 1.9 ps against the plan's 0.5 ps budget for their difference. The cell is not mirror-symmetric between ring A and ring B (the cross-couplers, tap buffers and clock inverters sit in columns of different neighbours, and the two ring tracks lie at different heights).
 - The extracted figures come from capacitance-only netlists, which R and C extraction shows to be about 8 % fast in stage delay. The benches need R and C, or a reduced netlist with one resistor per device terminal checked against it, and the CI budget must be redone for that.
-- The CI budget (169 core-minutes at 8 ns transients with C only, about 130 with the drawn dummy) is over its 100 core-minutes. Merging parallel devices in our own extraction is projected to bring it to about 70, before the cost of resistance.
+- The CI budget (169 core-minutes at 8 ns transients with C only, about 130 with the drawn dummy) was over its 100 core-minutes. The lock bench on signoff's RC netlist now costs one transient of about 140 s per point from a fresh lock table (12 runs), and the planted spacing faults one per corner. The mismatch and jitter benches are not built, and at about 17.5 s per simulated ns they need a reduced netlist to fit.
 - The gain at lock spreads from 0.47 GHz/V (ss, 85 C) to 2.64 GHz/V (ff, -40 C), wider than the plan's loop-filter sizing assumed.
 - The wiring estimate takes every fringe in full and its routes over substrate, so it is an upper bound. The ring13 layout will replace it with extraction.
 - At schematic level, the kit symbols' nrd and nrs make the schematic slower than a netlist that carries only areas and perimeters (701.7 MHz instead of 657.1 MHz at 1.4 V, ss, 85 C for attempt 5, one run with nrd and nrs removed by hand).
-- At ss, 85 C the RC-extracted ring13 does not reach 500 MHz: 481.6 MHz at VCTRL = 1.4 V as first drawn and 468.2 MHz with the hop shields (see A/B offset after RC extraction), so the lock_vctrl row fails there as drawn.
+- With attempt 9's switches the RC-extracted ring13 did not reach 500 MHz at ss, 85 C (481.6 MHz at VCTRL = 1.4 V as first drawn, 468.2 MHz with the hop shields on attempt 9). Attempt 12 with the hop shields runs 525.2 MHz at 1.4 V at ss, 85 C and 528.4 MHz at ss, -40 C, and locks at 1.007 V at ss, 85 C with a gain of only about 0.17 GHz/V, so a slow mismatch sample at ss has little headroom. A 3 um NMOS switch (two fingers) ran 541.2 MHz at 1.4 V at ss, 85 C but gave 3.18 ps of spacing error at tt, 27 C (488.5 MHz at 0.85 V) and 3.88 ps at ss, 85 C and 1.4 V, against 2.2 to 2.4 ps for attempt 12, and was not taken.

@@ -109,7 +109,7 @@ Each ring node also carries about 34 um of track inside its two cells, against a
 
 On the RC-extracted ring13 one 8 ns transient costs about 140 s of CPU (KLU, 5 ps step), so the search of the plan (both ends of the bracket first, then secant steps, usually four or five transients) would spend most of the CI budget before any fault is run. The search therefore simulates the table's voltage first and stops there when it is within 0.5 MHz. Where it misses, that transient is one end of the bracket and the other end stays 30 mV away on the side of 500 MHz, unsimulated. The next step follows the table's slope (gain_mhz_per_v), later steps are secants through the last two points, and a step that would leave the bracket bisects it, or goes to the unsimulated end while there is one. An unsimulated end that turns out on the wrong side of 500 MHz becomes the known end, and the bracket widens by 0.1 V beyond it. A stalled ring (fewer than three rising edges on TAP0) counts as 0 Hz and takes no part in a step. The count stays at ten transients.
 
-The table is written from the bench's own runs on the extracted ring (`python3 -m pestle.lock refresh` on the run folders of `signoff sim signoff/ring13.toml lock`), with the lock voltage, the VBP kick of the locked transient and the slope between its last two transients. Because a run is deterministic, an unchanged layout locks in one transient, and a planted fault or a stale table costs two to four. The table has to be refreshed whenever the layout or the cell changes, and the CI time shows when it was not.
+The table is written from the bench's own runs on the extracted ring (`python3 -m pestle.lock refresh` on the run folders of `signoff sim signoff/ring13.toml lock`), with the lock voltage, the VBP kick of the locked transient and the slope between its last two transients. Because a run is deterministic, an unchanged layout locks in one transient, and a stale table costs two to five. The table has to be refreshed whenever the layout or the cell changes, and CI fails when a lock point of the sign-off run took more than one transient. The two spacing faults slow the ring by 2 to 4 %, and at ss the faulted rings lock at 1.09 and 1.23 V where the gain is under 0.1 GHz/V, so a search from the design's table took four and five transients there. Each of their patches therefore also carries the lock table of its faulted ring, refreshed from the fault's own runs, and the fault runs lock in one transient per corner as well. The table moves no figure.
 
 The lock bench gives ngspice `.options klu` in its own deck rather than in the configuration's [spice] options, so that every run of the deck, in signoff or by hand, uses the same solver.
 

@@ -82,17 +82,22 @@ pestle.vernier fed with the same edges, with an ideal Y line calibrated to each 
 
 The hand-over allows 0.2 fF of load difference between tap lines. With TAP3 alone at 24.2 fF, at the tt 27 C lock voltage of the lock bench (`python3 blocks/ring13/datasheet.py tap_load`, datasheet/tap_load.csv):
 
-TAPLOAD
+| case | TAP3 load (fF) | f (MHz) | spacing error (ps) | worst pair | TAP3 phase error (ps) |
+|---|---|---|---|---|---|
+| every line at 24 fF | 24 | 500.382 | 2.1369 | TAPB11 to TAP12 | -0.3182 |
+| TAP3 alone heavier | 24.2 | 500.381 | 2.1370 | TAPB11 to TAP12 | 0.2488 |
+
+The heavier line moves the TAP3 edge by 0.567 ps, about 2.8 ps per fF. Its neighbours are not the worst pair here, so the spacing error hardly moves. Added to the worst pair of the three corners (2.80 ps at ff -40 C), the allowed difference would give about 3.4 ps against the 4 ps limit. These two transients start without the VBP kick, which is why the equal case reads 2.14 ps where the lock bench gives 2.24 ps.
 
 ## What was tried for the supply current
 
-The supply current is 1.92 to 2.04 mA at lock against 1.2 mA. The 26 tap lines alone take about 0.79 mA at 500 MHz (24 fF of load, the route and the buffer), and every fF on the 26 ring nodes costs about 23 uA. The delay-cell study records the attempts: attempts 6 to 9 resized the sources, switches and bias branch against the extracted cell and reached 1.69 to 1.74 mA with capacitance only (1.857 mA at tt on the RC-extracted ring13). Attempts 10 to 12 then grew the switches so that the ring reaches 500 MHz at ss at all, and the hop shields added about 0.06 mA to remove the A/B offset. No resizing came near the limit, so the row stands on the pending list as out of reach with these figures. A wider NMOS switch (3 um in two fingers) was also drawn and extracted once: 541.2 MHz at 1.4 V at ss 85 C and 538.7 MHz at ss -40 C, but 3.2 to 3.9 ps of spacing error near lock, so it was not taken.
+The supply current is 1.92 to 2.04 mA at lock against 1.2 mA. The 26 tap lines alone take about 0.79 mA at 500 MHz (24 fF of load, the route and the buffer), and every fF on the 26 ring nodes costs about 23 uA. The delay-cell study records the attempts: attempts 6 to 9 resized the sources, switches and bias branch against the extracted cell and reached 1.69 to 1.74 mA with capacitance only (1.857 mA at tt on the RC-extracted ring13). Attempts 10 to 12 then grew the switches so that the ring reaches 500 MHz at ss at all, and the hop shields added about 0.06 mA to remove the A/B offset. No resizing came near the limit, so the row stands on the pending list as out of reach with these figures. A wider NMOS switch (3 um in two fingers) was also drawn and extracted once: 541.2 MHz at 1.4 V at ss 85 C and 538.7 MHz at ss -40 C, but 3.18 ps of spacing error at tt 27 C (488.5 MHz at 0.85 V) and 3.88 ps at ss 85 C and 1.4 V, against 2.2 to 2.4 ps for the committed design, so it was not taken.
 
 ## Notes
 
 - Not measured: the mismatch row (40 samples) and the jitter row, whose benches are not built. At about 17.5 s of CPU per simulated ns, the extracted ring13 needs a reduced netlist before those benches fit the CI budget.
 - The lock runs start VBP at its DC value less the kick in the lock table and run 8 ns. Start-up from latched patterns of seven to thirteen edges was not run on the extracted ring.
 - CPU time of one lock point: 143 s for one 8 ns transient with its operating point, parsing and post script (`signoff sim signoff/ring13.toml lock --corner tt --at temp=27` on an otherwise idle core). In the full run below the 12 lock runs took 136 to 197 s each while other simulations shared the machine.
-- Whole sign-off run: `signoff run signoff/ring13.toml` on commit 71ec302 took 5396 s of CPU and 25 min 29 s on this 8-core machine, with the spacing faults still searching from the design's lock table (3 to 5 transients per corner). The faults now carry their own lock table (see the planted faults in tests/faults), and `signoff run signoff/ring13.toml --only faults` took FAULTCPU s of CPU.
-- CI time: CITIME.
+- Whole sign-off run: `signoff run signoff/ring13.toml` on commit 71ec302 took 5396 s of CPU and 25 min 29 s on this 8-core machine, with the spacing faults still searching from the design's lock table (3 to 5 transients per corner). The spacing faults now carry the lock table of their faulted ring. In a later `signoff run signoff/ring13.toml --only faults`, the tt and ss_hot lock runs of both faults locked in one transient each; that run was stopped before its ff_cold runs ended, to time CI on an idle machine.
+- CI time: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit 34ae456 with shared/ beside it, held to two cores of this otherwise idle machine, ended green in 1438 s (24 min), with 2726 s of user CPU. Its sign-off took 860 s for the 12 lock runs and 517 s for the four planted faults, and every lock point locked in one transient.
 - Plots and tables under datasheet/ are generated by blocks/ring13/datasheet.py, and datasheet/signoff_values.csv by signoff.

@@ -71,16 +71,16 @@ Command: `python3 blocks/ring13/datasheet.py readout --lock-runs /work/runs/full
 
 Files: [tap_load.csv](datasheet/tap_load.csv).
 
-Command: `python3 blocks/ring13/datasheet.py tap_load --lock-runs /work/main/build/signoff/ring13.sim.lock/spec/lock --lock-folder '{name}_temp_{temp}'`
+Command: `python3 blocks/ring13/datasheet.py tap_load --lock-runs /work/runs/full1/spec/lock --lock-folder '{name}'`
 
-- netlist build/extracted/ring13.spice (sha256 43d50801dbff, checkout at commit 32e89f6)
-- tt 27 C, VDD 1.8 V, VCTRL 0.8981 V (vctrl_v of the lock-bench run in /work/main/build/signoff/ring13.sim.lock/spec/lock/tt_temp_27)
+- netlist build/extracted/ring13.spice (sha256 98e4ebbe02cf, checkout at commit 34ae456)
+- tt 27 C, VDD 1.8 V, VCTRL 0.8638 V (vctrl_v of the lock-bench run in /work/runs/full1/spec/lock/tt)
 - two 8 ns transients from the operating point with NA0 at 0 V and NB0 at VDD (.ic), step 5 ps, KLU: every tap line at 24 fF, and TAP3 alone at 24.2 fF
 - edges of the last whole period of TAP0, found as the lock bench finds them, spacing error as pestle.taps computes it
 
 | case | TAP3 load (fF) | f (MHz) | spacing error (ps) | worst pair | TAP3 phase error (ps) | spacing into TAP3 (ps) | spacing out of TAP3 (ps) |
 |---|---|---|---|---|---|---|---|
-| equal | 24 | 500.406 | 6.7042 | TAPB5-TAP6 | 0.3067 | -4.7286 | 5.1415 |
-| tap3_heavy | 24.2 | 500.405 | 6.7047 | TAPB5-TAP6 | 0.8724 | -4.1621 | 4.5768 |
+| equal | 24 | 500.382 | 2.1369 | TAPB11-TAP12 | -0.3182 | 1.5004 | 0.8646 |
+| tap3_heavy | 24.2 | 500.381 | 2.1370 | TAPB11-TAP12 | 0.2488 | 2.0678 | 0.2988 |
 
-The heavier line moves the TAP3 edge by +0.566 ps against the same transient with equal loads. The spacing error is the worst of all 26 pairs, so it moves only where a pair next to TAP3 is the worst one.
+The heavier line moves the TAP3 edge by +0.567 ps against the same transient with equal loads. The spacing error is the worst of all 26 pairs, so it moves only where a pair next to TAP3 is the worst one.
