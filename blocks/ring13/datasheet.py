@@ -20,7 +20,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pestle import taps, vernier  # noqa: E402
+from pestle import ngspice, taps, vernier  # noqa: E402
 
 SCRIPT = "blocks/ring13/datasheet.py"
 OUT = HERE / "datasheet"
@@ -249,17 +249,14 @@ def simulate(transient, netlist, netlist_digest, runs, rerun=False):
     reuse = (not rerun and deck_path.is_file() and deck_path.read_text() == text
              and wave_path.is_file() and cpu_path.is_file())
     if not reuse:
-        for stale in (wave_path, cpu_path):
-            stale.unlink(missing_ok=True)
+        cpu_path.unlink(missing_ok=True)
         deck_path.write_text(text)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        with open(folder / "ngspice.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        if status != 0 or not wave_path.is_file():
-            raise DatasheetError(f"ngspice failed in {folder} (status {status}), see ngspice.log")
-        cpu_path.write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+        try:
+            cpu = ngspice.run(folder, wave_path.name)
+        except ngspice.NgspiceError as error:
+            raise DatasheetError(str(error)) from None
+        cpu_path.write_text(f"{cpu:.1f}\n")
 
     table = np.loadtxt(wave_path, skiprows=1, ndmin=2)
     names = ["time"] + [vector[2:-1].upper() for vector in vectors()]

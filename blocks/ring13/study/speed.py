@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from pestle import taps
+from pestle import ngspice, taps
 
 LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 LINES = [f"TAP{i}" for i in range(13)] + [f"TAPB{i}" for i in range(13)]
@@ -139,8 +138,7 @@ def simulate(netlist, folder, corner, temp, vctrl, stop="8n"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck(netlist, corner, temp, vctrl, stop))
-    with open(folder / "log", "w") as log:
-        subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    ngspice.run(folder, "wave.txt", log="log")
     result = measure(folder / "wave.txt")
     result.update(corner=corner, temp=temp, vctrl=float(vctrl))
     return result

@@ -19,7 +19,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
 
-from pestle import estimate, taps  # noqa: E402
+from pestle import estimate, ngspice, taps  # noqa: E402
 from blocks.ring13.study import cost, vbp  # noqa: E402
 
 VDD = 1.8
@@ -252,20 +252,13 @@ def simulate(folder, text, vectors, sim, spiceinit=SPICEINIT):
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(spiceinit)
     waves = folder / "waves.txt"
-    if waves.exists():
-        waves.unlink()
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    if status != 0 or not waves.exists():
-        raise RuntimeError(f"ngspice failed in {folder} (status {status})")
+    cpu = ngspice.run(folder, waves.name)
     table = np.loadtxt(waves, skiprows=1, ndmin=2)
     names = ["time"] + [vector[2:-1] for vector in vectors]
     if table.shape[1] != len(names):
         raise RuntimeError(f"{waves}: {table.shape[1]} columns, expected {len(names)}")
     columns = {name: table[:, k] for k, name in enumerate(names)}
-    return Wave(sim, columns.pop("time"), columns, usage.ru_utime + usage.ru_stime, folder)
+    return Wave(sim, columns.pop("time"), columns, cpu, folder)
 
 
 def parallel(function, items):
