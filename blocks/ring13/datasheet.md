@@ -70,7 +70,7 @@ One 8 ns transient per point on build/extracted/ring13.spice of commit 71ec302 (
 
 ![Tap phase errors](datasheet/phase_errors.png)
 
-Each tap's rising edge against k T/26 after TAP0 in the single-edge order, from the edge files of the lock runs of the specification table (`python3 blocks/ring13/datasheet.py phases` on a copy of build/signoff/ring13/spec/lock of that run, folders tt, ss_hot and ff_cold). The phase errors stay within about 2 ps at tt and ss 85 C. At ff -40 C TAPB3 and TAPB2 lie 3.5 to 4 ps early, and the worst adjacent spacing is 2.8 ps.
+Each tap's rising edge against k T/26 after TAP0 in the single-edge order, from the edge files of a lock-bench run (`python3 blocks/ring13/datasheet.py phases`, folders tt, ss_hot and ff_cold of build/signoff/ring13/spec/lock). That folder was taken from the clean-clone CI run of commit f057f8a, whose layout and lock table are those of 71ec302 and whose figures (spec/values.csv) equal the ones in the table above. The phase errors stay within about 2 ps at tt and ss 85 C. At ff -40 C TAPB3 and TAPB2 lie 3.5 to 4 ps early, and the worst adjacent spacing is 2.8 ps.
 
 ## Y-line sampling model
 

@@ -38,9 +38,9 @@ frequency.csv also holds the frequency of the period before the last (f_previous
 
 Files: [phase_errors.png](datasheet/phase_errors.png), [phase_errors.csv](datasheet/phase_errors.csv).
 
-Command: `python3 blocks/ring13/datasheet.py phases --lock-runs /work/runs/full1/spec/lock --lock-folder '{name}'`
+Command: `python3 blocks/ring13/datasheet.py phases`
 
-- lock-bench runs in /work/runs/full1/spec/lock (no git checkout), folders tt, ss_hot, ff_cold
+- lock-bench runs in build/signoff/ring13/spec/lock (checkout at commit 2def711), folders tt, ss_hot, ff_cold
 - each tap's rising edge against k T/26 after the first edge, k its place in the single-edge order, T the period that the lock bench wrote with the edges
 
 | corner | period (ps) | worst phase error (ps) | worst adjacent spacing error (ps) | single-edge order |
@@ -55,9 +55,9 @@ Command: `python3 blocks/ring13/datasheet.py phases --lock-runs /work/runs/full1
 
 Files: [readout.png](datasheet/readout.png), [readout.csv](datasheet/readout.csv).
 
-Command: `python3 blocks/ring13/datasheet.py readout --lock-runs /work/runs/full1/spec/lock --lock-folder '{name}'`
+Command: `python3 blocks/ring13/datasheet.py readout`
 
-- lock-bench runs in /work/runs/full1/spec/lock (no git checkout), folders tt, ss_hot, ff_cold
+- lock-bench runs in build/signoff/ring13/spec/lock (checkout at commit 2def711), folders tt, ss_hot, ff_cold
 - pestle.vernier with an ideal Y line calibrated to each run's period, trigger swept in 0.1 ps steps over one period from the TAP0 edge
 
 | corner | bins | worst DNL (LSB) | widest dead zone (ps) |
@@ -71,10 +71,10 @@ Command: `python3 blocks/ring13/datasheet.py readout --lock-runs /work/runs/full
 
 Files: [tap_load.csv](datasheet/tap_load.csv).
 
-Command: `python3 blocks/ring13/datasheet.py tap_load --lock-runs /work/runs/full1/spec/lock --lock-folder '{name}'`
+Command: `python3 blocks/ring13/datasheet.py tap_load`
 
-- netlist build/extracted/ring13.spice (sha256 98e4ebbe02cf, checkout at commit 34ae456)
-- tt 27 C, VDD 1.8 V, VCTRL 0.8638 V (vctrl_v of the lock-bench run in /work/runs/full1/spec/lock/tt)
+- netlist build/extracted/ring13.spice (sha256 98e4ebbe02cf, checkout at commit 2def711)
+- tt 27 C, VDD 1.8 V, VCTRL 0.8638 V (vctrl_v of the lock-bench run in build/signoff/ring13/spec/lock/tt)
 - two 8 ns transients from the operating point with NA0 at 0 V and NB0 at VDD (.ic), step 5 ps, KLU: every tap line at 24 fF, and TAP3 alone at 24.2 fF
 - edges of the last whole period of TAP0, found as the lock bench finds them, spacing error as pestle.taps computes it
 
