@@ -263,3 +263,11 @@ def test_schematic_deck_keeps_the_three_femtofarads(tmp_path):
     assert text.startswith("* ring13 pseudo-differential ring at schematic level")
     assert "CWA0 NA0 0 3f\n" in text and "CWB12 NB12 0 3f\n" in text
     assert "TAP ROUTES" not in text
+
+
+def test_report_names_the_tech_file_from_the_pdk_root(tmp_path, monkeypatch):
+    path = tmp_path / "sky130A/libs.tech/magic/sky130A.tech"
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert estimate.shown_path(path) == "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert estimate.shown_path(path) == str(path)

@@ -24,7 +24,10 @@ def bench(tmp_path_factory):
     """The lock bench as xschem netlists it, less the kit's models and the cells that signoff replaces."""
     folder = tmp_path_factory.mktemp("xschem")
     (Path.home() / ".xschem").mkdir(exist_ok=True)
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/xschem/xschemrc")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's xschemrc can't be found")
+    rcfile = Path(root, "sky130A/libs.tech/xschem/xschemrc")
     subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set undo_type memory",
                     "-o", str(folder), "-N", "lock_tb.spice", str(BENCH)], cwd=ROOT, check=True, capture_output=True)
     text = (folder / "lock_tb.spice").read_text()

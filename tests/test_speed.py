@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from pestle import transient
+
 ROOT = Path(__file__).resolve().parents[1]
 
 spec = importlib.util.spec_from_file_location("ring13_speed", ROOT / "blocks/ring13/study/speed.py")
@@ -72,7 +74,7 @@ def test_measure_reads_frequency_spacing_and_current(tmp_path):
     data = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(tmp_path / "wave.txt", data)
 
-    result = speed.measure(tmp_path / "wave.txt")
+    result = transient.measure(tmp_path / "wave.txt")
     assert result["f_mhz"] == pytest.approx(500.0, abs=0.01)
     assert abs(result["spacing_ps"]) == pytest.approx(3.0, abs=0.01)
     assert result["idd_ma"] == pytest.approx(2.0)
