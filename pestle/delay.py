@@ -54,6 +54,8 @@ SMALL_COLUMNS = (
 RING_SPACING = 1000     # ring track A to ring track B, centre to centre
 BIAS_MARGIN = 400       # source gate row to the nearest bias track centre
 STRAP_INSET = 400       # VSS strap landings to the top and bottom edges
+RISER_CLEAR = 400       # VDD riser to the p sources and to the right edge
+RISER_HEIGHT = 3000     # via stack at the top of the VDD riser
 
 
 class SizeError(ValueError):
@@ -728,6 +730,25 @@ class _TallBuilder(_Builder):
             self.stack(x, y, "met1", "met3", long_axis="y")
         self.vline("met3", x, low, high, TRACK)
 
+    def riser(self, right_of):
+        """met1 from the VDD rail up the free side of the p-source band, to a met3 pad at the band's top.
+
+        The block above drops its VDD bus onto the pad from the gap beside the cell,
+        clear of the row hops that jog up that gap. Sources that fill the band's width
+        leave no room, and the cell is drawn without a riser; the ring tiler refuses such a cell.
+        """
+        left = max(fp.diff.right for fp in right_of) + RISER_CLEAR
+        right = self.width - RISER_CLEAR
+        if right - left < 2 * tech.METAL_RULES["met3"].width:
+            return None
+        top = max(fp.diff.top for fp in right_of)
+        self.box("met1", kdb.Box(left, self.mid_rail, right, top))
+        middle = kdb.Point((left + right) // 2, top - RISER_HEIGHT // 2)
+        pad = kdb.Box(left, top - RISER_HEIGHT, right, top)
+        wiring.via_stack(self.cell, _um(middle.x), _um(middle.y), "met1", "met3",
+                         width=_um(pad.width()), height=_um(pad.height()))
+        return pad
+
     def to_level(self, stripe, y):
         """Extend a stripe in met1 to the rail at y."""
         self.box("met1", kdb.Box(stripe.left, min(y, stripe.bottom), stripe.right, max(y, stripe.top)))
@@ -806,6 +827,8 @@ def delay_cell(layout, sizes, name="delay_cell", build_dir="build/devices"):
         x_gate, _ = builder.inverter(*clock)
         builder.clock_stub(x_tap, x_gate, "MID")
         builder.tap_pin(f"CK{ring}", clock[1])
+
+    builder.riser([fp for pair in pairs for fp in pair if fp.kind == PFET])
 
     # between the n source line of ring B and the TAPA pad
     builder.join_rails(_snap((placed["X", "A"][1].diff.center().x + placed["T", "A"][1].diff.left) // 2))

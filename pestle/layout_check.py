@@ -16,7 +16,7 @@ class CheckError(Exception):
 
 RING_LAYERS = ("tap", "li1", "met1")
 DEVICE_LAYERS = ("diff", "poly")
-ROUTING = ("li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
+ROUTING = ("li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 LABEL_DATATYPES = (tech.LABEL_DATATYPE, tech.PIN_DATATYPE, 20)
 RINGS = ("A", "B")
 STAGES = 13

@@ -47,6 +47,14 @@ STRAPS = (              # met3 straps at each end of the block, outside in: net,
     ("VDD", 2200, 800),
     ("VSS", 3400, 1000),
 )
+POWER_GAP = 1600        # met5 VDD bus to met5 VSS bus
+POWER_STRAPS = {        # met4 straps at each end of the block, from the edge: inner and outer x
+    "VDD": (600, 2600),
+    "VSS": (2900, 4900),
+}
+COLUMN_INSET = 300      # supply via column to the cells on either side of its gap
+COLUMN_HEIGHT = 3000
+SUPPLY_PIN = 4000       # width of the met5 VDD and VSS pins
 GUARD_SPACE = 400       # core to the guard ring's box
 GUARD_WIDTH = 340
 GUARD_OUTSIDE = 2 * tech.IMPLANT_ENCLOSURE + GUARD_WIDTH   # box edge to the ring's outer psdm edge
@@ -180,6 +188,43 @@ def _via(cell, x, y, bottom, top, width=None, height=None):
     return wiring.via_stack(cell, _um(x), _um(y), bottom, top,
                             width=None if width is None else _um(width),
                             height=None if height is None else _um(height))
+
+
+def _cut_column(cell, cut, x, low, high):
+    pitch = cut.size + cut.spacing
+    count = (high - low + cut.spacing) // pitch
+    if count < 1:
+        return 0
+    y = _grid(low + (high - low - (count * pitch - cut.spacing)) // 2)
+    for index in range(count):
+        bottom = y + index * pitch
+        _box(cell, cut.name, kdb.Box(x - cut.size // 2, bottom, x + cut.size // 2, bottom + cut.size))
+    return count
+
+
+def _cut_grid(cell, cut, region, limit):
+    """Cuts on the cut's own pitch wherever a whole cut fits in region and inside the box limit."""
+    pitch = cut.size + cut.spacing
+    fit = (region & kdb.Region(limit)).merged()
+    count = 0
+    for polygon in fit.each():
+        box = polygon.bbox()
+        nx = (box.width() + cut.spacing) // pitch
+        ny = (box.height() + cut.spacing) // pitch
+        x0 = _grid(box.left + (box.width() - (nx * pitch - cut.spacing)) // 2)
+        y0 = _grid(box.bottom + (box.height() - (ny * pitch - cut.spacing)) // 2)
+        for i in range(nx):
+            for j in range(ny):
+                square = kdb.Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + cut.size, y0 + j * pitch + cut.size)
+                if (kdb.Region(square) - fit).is_empty():
+                    _box(cell, cut.name, square)
+                    count += 1
+    return count
+
+
+def _across(band, width):
+    """A band's y range over width on either side of the origin."""
+    return kdb.Box(-width, band.bottom, width, band.top)
 
 
 def _place(cell, child, trans):
@@ -569,6 +614,7 @@ class _Tiler:
         _place(self.cell, self.bias, bias_trans)
         bias_pins = _transformed(self.bias_pins, bias_trans)
         straps = {net: (centre, width) for net, centre, width in STRAPS}
+        self.straps = {}
         ring_bottom = guard_box.bottom - tech.IMPLANT_ENCLOSURE - GUARD_WIDTH // 2
         ring_top = guard_box.top + tech.IMPLANT_ENCLOSURE + GUARD_WIDTH // 2
 
@@ -602,7 +648,8 @@ class _Tiler:
                     for layer, y, height in landings[net]:
                         _via(self.cell, x, y, layer, "met3", width, height if layer == "met1" else None)
                 _box(self.cell, "met3", kdb.Box(x - width // 2, low, x + width // 2, high))
-                if side == "left" and net != "VBP":
+                self.straps[side, net] = kdb.Box(x - width // 2, low, x + width // 2, high)
+                if side == "left" and net == "VCTRL":
                     y = self.height // 2
                     pin = kdb.Box(x - width // 2, y - PIN_LENGTH, x + width // 2, y + PIN_LENGTH)
                     wiring.pin(self.cell, "met3", pin, net)
@@ -654,6 +701,125 @@ class _Tiler:
             self.cell.shapes(_layer(self.cell, "met3")).insert(polygon)
         return strips
 
+    def power_grid(self):
+        """met5 VDD and VSS buses over the source bands of both rows, fed at both ends by the straps.
+
+        The buses drop to the rails through a via column in every gap between two
+        cells of a row, where met4 is free of tap routes in both rows.
+        """
+        via3, via4 = tech.CUT_RULES["via3"], tech.CUT_RULES["via4"]
+        bands = self.source_bands()
+
+        # STRAPS ON MET4
+        # The met3 straps carry the whole block's current past the other row, so a wider
+        # met4 strap doubles each of them and takes the buses' via4.
+        wide = {}
+        for (side, net), strap in self.straps.items():
+            if net not in POWER_STRAPS:
+                continue
+            inner, outer = POWER_STRAPS[net]
+            left, right = (inner, outer) if side == "left" else (self.full_width - outer, self.full_width - inner)
+            band = bands[net]
+            low = min(strap.bottom, -self.row_gap - band.top)
+            high = max(strap.top, band.top)
+            wide[side, net] = kdb.Box(left, low, right, high)
+            _box(self.cell, "met4", wide[side, net])
+            _cut_grid(self.cell, via3, kdb.Region(strap.enlarged(-via3.enclosure("met3").ends,
+                                                                 -via3.enclosure("met3").ends)), strap)
+
+        # VDD DROPS
+        # Each active cell brings VDD up its riser to a met3 pad at the top of its p-source
+        # band. A met3 bar takes the pad into the gap on its right, where the stack to the
+        # bus stands clear of the tap routes.
+        riser = self.stage_pins["VDD"][1]
+        pad = self.riser_pad()
+        for trans, _ in self.placed.values():
+            bar = kdb.Box(pad.left, pad.bottom, self.width + self.cell_gap - COLUMN_INSET, pad.top)
+            stack = kdb.Box(self.width + COLUMN_INSET, pad.bottom, self.width + self.cell_gap - COLUMN_INSET, pad.top)
+            _box(self.cell, "met3", bar.transformed(trans))
+            self.drop(stack.transformed(trans), "met3", _across(bands["VDD"], self.full_width).transformed(trans))
+
+        # VSS DROPS
+        # The outer VSS rail runs through every gap, so the stack stands on a met1 tongue from it.
+        band = bands["VSS"]
+        rail = kdb.Box(0, self.height - delay.RAIL, self.width, self.height)
+        for trans, _ in self.placed.values():
+            stack = kdb.Box(self.width + COLUMN_INSET, band.top - COLUMN_HEIGHT,
+                            self.width + self.cell_gap - COLUMN_INSET, band.top)
+            _box(self.cell, "met1", kdb.Box(stack.left, stack.bottom, stack.right, rail.top).transformed(trans))
+            self.drop(stack.transformed(trans), "met1", _across(band, self.full_width).transformed(trans))
+
+        # BUSES
+        for net, band in bands.items():
+            left, right = POWER_STRAPS[net][0], self.full_width - POWER_STRAPS[net][0]
+            levels = {(band.bottom, band.top), (-self.row_gap - band.top, -self.row_gap - band.bottom)}
+            for bottom, top in sorted(levels):
+                bus = kdb.Box(left, bottom, right, top)
+                _box(self.cell, "met5", bus)
+                for side in ("left", "right"):
+                    land = wide[side, net] & bus
+                    _cut_grid(self.cell, via4, kdb.Region(land.enlarged(-via4.enclosure("met4").sides)),
+                              bus.enlarged(-via4.above.sides, -via4.above.sides))
+
+            # The extraction feeds a whole net from the one point of its label, so each
+            # supply pin sits mid-block on its top-row bus, where met5 spreads it both ways.
+            middle = self.full_width // 2
+            pin = kdb.Box(middle - SUPPLY_PIN // 2, band.bottom, middle + SUPPLY_PIN // 2, band.top)
+            wiring.pin(self.cell, "met5", pin, net)
+            self.pins[net] = ("met5", pin)
+        return bands
+
+    def drop(self, box, bottom, bus):
+        """Via stack from bottom to the met5 bus over box, narrowed to keep met4 spacing from anything already there."""
+        space = tech.METAL_RULES["met4"].spacing
+        taken = kdb.Region(self.cell.begin_shapes_rec(_layer(self.cell, "met4"))).merged()
+        free = (kdb.Region(box) - taken.sized(space)).merged()
+        pieces = sorted(free.each(), key=lambda polygon: -polygon.bbox().width())
+        need = tech.CUT_RULES["via4"].size + 2 * tech.CUT_RULES["via4"].enclosure("met4").sides
+        if not pieces or pieces[0].bbox().width() < need or pieces[0].bbox().height() < need:
+            raise RingError(f"no room on met4 for a supply drop at {box}")
+        where = pieces[0].bbox()
+        step = 2 * tech.GRID_NM
+        left, bottom_edge = -(-where.left // step) * step, -(-where.bottom // step) * step
+        right, top = where.right // step * step, where.top // step * step
+        landing = kdb.Box(left, bottom_edge, right, top)
+        _via(self.cell, landing.center().x, landing.center().y, bottom, "met4", landing.width(), landing.height())
+        via4 = tech.CUT_RULES["via4"]
+        if not _cut_grid(self.cell, via4, kdb.Region(landing.enlarged(-via4.enclosure("met4").sides)),
+                         bus.enlarged(-via4.above.sides, -via4.above.sides)):
+            raise RingError(f"no via4 fits on the supply drop at {landing}")
+
+    def riser_pad(self):
+        """The met3 pad at the top of the delay cell's VDD riser, in the cell's own coordinates."""
+        layout = self.stage.layout()
+        metal = kdb.Region(self.stage.shapes(layout.find_layer(kdb.LayerInfo(*tech.layer("met3")))))
+        band = self.source_bands()["VDD"]
+        pads = [polygon.bbox() for polygon in metal.each()
+                if polygon.bbox().top <= band.top + tech.GRID_NM * 200 and polygon.bbox().bottom >= band.bottom
+                and polygon.bbox().width() > tech.METAL_RULES["met3"].width * 2]
+        if len(pads) != 1:
+            raise RingError(f"expected one VDD riser pad in the delay cell, found {len(pads)}")
+        return pads[0]
+
+    def source_bands(self):
+        """y ranges of the stage's p and n source diffusions, across the whole cell, held POWER_GAP apart."""
+        layout = self.stage.layout()
+        diff = kdb.Region(self.stage.begin_shapes_rec(layout.find_layer(kdb.LayerInfo(*tech.layer("diff")))))
+        well = kdb.Region(self.stage.begin_shapes_rec(layout.find_layer(kdb.LayerInfo(*tech.layer("nwell")))))
+        vdd = self.stage_pins["VDD"][1]
+        above = diff.merged() & kdb.Region(kdb.Box(0, vdd.top, self.width, self.height))
+        p_band = (above & well).bbox()
+        n_band = (above - well).bbox()
+        if p_band.empty() or n_band.empty() or p_band.top >= n_band.bottom:
+            raise RingError("the delay cell has no p source band below an n source band above its VDD rail")
+        short = POWER_GAP - (n_band.bottom - p_band.top)
+        if short > 0:
+            trim = _grid(short // 2 + tech.GRID_NM)
+            p_band = kdb.Box(p_band.left, p_band.bottom, p_band.right, p_band.top - trim)
+            n_band = kdb.Box(n_band.left, n_band.bottom + trim, n_band.right, n_band.top)
+        return {"VDD": kdb.Box(0, p_band.bottom, self.width, p_band.top),
+                "VSS": kdb.Box(0, n_band.bottom, self.width, n_band.top)}
+
     def guard(self, box):
         guard = guard_module()
         if guard is None:
@@ -684,6 +850,7 @@ class _Tiler:
         buses += self.underlay(band_top, rows_needed)
         signal = self.draw_taps(bottom)
         self.draw_shields(signal, guard_box.enlarged(GUARD_OUTSIDE, GUARD_OUTSIDE), buses)
+        self.power_grid()
         self.guard(guard_box)
 
         # Shift so that the block's corner sits at the origin.

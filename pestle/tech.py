@@ -22,6 +22,8 @@ DRAWING = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -30,7 +32,7 @@ DRAWING = {
 PIN_DATATYPE = 16
 LABEL_DATATYPE = 5
 
-METALS = ("li1", "met1", "met2", "met3", "met4")
+METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
 CONTACTED = ("poly", "diff", "tap")
 
 
@@ -118,6 +120,7 @@ METAL_RULES = {
     "met2": MetalRule(140, 140, 67600, ("m2.1", "m2.2", "m2.6")),
     "met3": MetalRule(300, 300, 240000, ("m3.1", "m3.2", "m3.6")),
     "met4": MetalRule(300, 300, 240000, ("m4.1", "m4.2", "m4.4")),
+    "met5": MetalRule(1600, 1600, 4000000, ("m5.1", "m5.2", "m5.4")),
 }
 
 # Minimum widths of the layers under licon1
@@ -172,6 +175,13 @@ CUT_RULES = {
         above=Enclosure(65, 65),  # m4.3
         rules=("via3.1a", "via3.2"),
     ),
+    "via4": CutRule(
+        "via4", 800, 800,
+        below={"met4": Enclosure(190, 190)},  # via4.4
+        above_layer="met5",
+        above=Enclosure(310, 310),  # m5.3
+        rules=("via4.1_a", "via4.2"),
+    ),
 }
 
 # npc around a poly contact (licon.15), its minimum width (npc.1), and the
@@ -182,13 +192,14 @@ IMPLANT_ENCLOSURE = 125
 IMPLANT_AREA = 265000
 
 # Layer order of a via stack, bottom to top
-STACK = ("base", "li1", "met1", "met2", "met3", "met4")
+STACK = ("base", "li1", "met1", "met2", "met3", "met4", "met5")
 CUT_ABOVE = {
     "base": "licon1",
     "li1": "mcon",
     "met1": "via",
     "met2": "via2",
     "met3": "via3",
+    "met4": "via4",
 }
 
 

@@ -13,17 +13,17 @@ PORTS = lef.configured_ports(CONFIG, "ring13")
 
 
 def stand_in(path, skip=()):
-    """A ring13 with nothing but its pins: supplies and VCTRL on met3, the rest on met4."""
+    """A ring13 with nothing but its pins: supplies on met5, VCTRL on met3, the rest on met4."""
     layout = kdb.Layout()
     layout.dbu = tech.DBU_UM
     top = layout.create_cell("ring13")
     for number, name in enumerate(PORTS):
         if name in skip:
             continue
-        metal = "met3" if name in ("VDD", "VSS", "VCTRL") else "met4"
-        x = 1.0 * number
-        wiring.pin(top, metal, (x, 0, x + 0.3, 0.5), name)
-    wiring.box(top, "met4", 0, 2, len(PORTS), 3)
+        metal = {"VDD": "met5", "VSS": "met5", "VCTRL": "met3"}.get(name, "met4")
+        x = 2.0 * number
+        wiring.pin(top, metal, (x, 0, x + 1.6, 1.6), name)
+    wiring.box(top, "met4", 0, 2, 2 * len(PORTS), 3)
     layout.write(str(path))
     return path
 

@@ -214,7 +214,7 @@ def test_ports_are_the_configured_ones(drawn):
     ports = next(entry["ports"] for entry in CONFIG["cell"] if entry["name"] == "ring13").split()
     assert set(result.pins) == set(ports)
     labelled = set()
-    for metal in ("met3", "met4"):
+    for metal in ("met3", "met4", "met5"):
         labelled |= set(texts(layout, cell, metal))
     assert set(ports) <= labelled
 

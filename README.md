@@ -40,14 +40,14 @@ make test       # installs the Python packages if missing, then runs pytest
 
 ## LEF view
 
-The LEF view of ring13 is written by `make build` into build/lef/ring13.lef. `python3 -m pestle.lef` reads build/gds/ring13.gds into batch Magic with the kit's tech file and runs Magic's own `lef write -pinonly -nomaster`. The macro is a CLASS BLOCK the size of the layout. Every port of the sign-off configuration is one PIN on its labelled pin shape, and all other metal from li1 to met4 is OBS, including the rest of each port's net. Wells are left out, because Magic grows a pwell 0.13 um around every tap and the guard ring's would reach past the cell edge. Directions come from the schematic netlist. The build fails if a port has no pin label, or if Magic's file has a missing, doubled or extra PIN.
+The LEF view of ring13 is written by `make build` into build/lef/ring13.lef. `python3 -m pestle.lef` reads build/gds/ring13.gds into batch Magic with the kit's tech file and runs Magic's own `lef write -pinonly -nomaster`. The macro is a CLASS BLOCK the size of the layout. Every port of the sign-off configuration is one PIN on its labelled pin shape, and all other metal from li1 to met5 is OBS, including the rest of each port's net. Wells are left out, because Magic grows a pwell 0.13 um around every tap and the guard ring's would reach past the cell edge. Directions come from the schematic netlist. The build fails if a port has no pin label, or if Magic's file has a missing, doubled or extra PIN.
 
 | pins | metal | direction | use |
 |---|---|---|---|
 | VCTRL | met3, left side | input | signal |
 | TAP0 to TAP12, TAPB0 to TAPB12, PLLCLK | met4, bottom edge | output | signal |
-| VDD | met3, left side | inout | power |
-| VSS | met3, left side | inout | ground |
+| VDD | met5, mid-block on the top row's VDD bus | inout | power |
+| VSS | met5, mid-block on the top row's VSS bus | inout | ground |
 
 The file holds no date and no absolute path, so two builds give the same file. The handed-over copy is lef/ring13.lef, and the sign-off's rebuilt check compares it with the built one. After a change to the layout, renew it with
 
