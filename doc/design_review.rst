@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), E1 and E2 from the first extraction of the delay cell, D1 to D5 from one fresh review of the plan's step after that extraction (the reviewer saw only the requirements and the plan), E3 to E8 from the extracted delay-cell study, F1 to F10 from one fresh review of the plan changes made after that study (the reviewer saw only the specification and the plan with its changes), L1 to L8 from the first lock-bench runs on the RC-extracted ring13, and M1 to M9 from one fresh review of the plan changes made in that step (the reviewer saw only the specification and the plan with its changes). Where the covering run belongs to later work, the pending row that stands for it is named.
+The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), E1 and E2 from the first extraction of the delay cell, D1 to D5 from one fresh review of the plan's step after that extraction (the reviewer saw only the requirements and the plan), E3 to E8 from the extracted delay-cell study, F1 to F10 from one fresh review of the plan changes made after that study (the reviewer saw only the specification and the plan with its changes), L1 to L8 from the first lock-bench runs on the RC-extracted ring13, M1 to M9 from one fresh review of the plan changes made in that step (the reviewer saw only the specification and the plan with its changes), and G1 to G8 from one fresh review of the supply grid of ring13 (the reviewer saw only the specification and the plan with its changes). Where the covering run belongs to later work, the pending row that stands for it is named.
 
 Findings on the plan
 --------------------

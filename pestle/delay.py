@@ -54,8 +54,11 @@ SMALL_COLUMNS = (
 RING_SPACING = 1000     # ring track A to ring track B, centre to centre
 BIAS_MARGIN = 400       # source gate row to the nearest bias track centre
 STRAP_INSET = 400       # VSS strap landings to the top and bottom edges
-RISER_CLEAR = 400       # VDD riser to the p sources and to the right edge
-RISER_HEIGHT = 3000     # via stack at the top of the VDD riser
+RISER_CLEAR = 400       # VDD riser to the p sources
+RISER_EDGE = 300        # VDD riser to the right edge
+RISER_WIDTH = 580
+RISER_HEIGHT = 3000     # landing at the top of the VDD riser
+RISER_LIFT = 5000       # p-source band's bottom to the landing, above the row hops' jogs
 
 
 class SizeError(ValueError):
@@ -575,6 +578,12 @@ class _Builder:
             self.box("li1", kdb.Box(left, pad.bottom, right, fp.diff.bottom + 10))
 
 
+def riser_span(width, band_bottom):
+    """The VDD riser's box above the rail; its top RISER_HEIGHT is where the block above lands."""
+    right = width - RISER_EDGE
+    return kdb.Box(right - RISER_WIDTH, band_bottom, right, band_bottom + RISER_LIFT + RISER_HEIGHT)
+
+
 def _prepare(layout, sizes, names, build_dir):
     sizes = check_sizes(sizes, names)
     return {name: load(layout, name, sizes[name], build_dir) for name in names}
@@ -731,23 +740,53 @@ class _TallBuilder(_Builder):
         self.vline("met3", x, low, high, TRACK)
 
     def riser(self, right_of):
-        """met1 from the VDD rail up the free side of the p-source band, to a met3 pad at the band's top.
+        """A VDD landing at the right edge of the p-source band, fed down the source stripes of the nearer source.
 
-        The block above drops its VDD bus onto the pad from the gap beside the cell,
-        clear of the row hops that jog up that gap. Sources that fill the band's width
-        leave no room, and the cell is drawn without a riser; the ring tiler refuses such a cell.
+        The block above drops its VDD bus onto the landing's met3 from the gap beside
+        the cell. The landing sits high in the band, clear of the row hops that jog up
+        that gap, and it is narrow and at the edge, because in the bottom row the tap
+        routes pass over the rest of the band. A met2 bar takes it left over the source
+        stripes, with a via1 column on each. Sources that reach the edge leave no room,
+        and the cell is drawn without a landing; the ring tiler refuses such a cell.
         """
-        left = max(fp.diff.right for fp in right_of) + RISER_CLEAR
-        right = self.width - RISER_CLEAR
-        if right - left < 2 * tech.METAL_RULES["met3"].width:
+        p_band = min((fp.diff for fp in right_of), key=lambda box: box.bottom)
+        span = riser_span(self.width, p_band.bottom)
+        if span.left < max(fp.diff.right for fp in right_of) + RISER_CLEAR:
             return None
-        top = max(fp.diff.top for fp in right_of)
-        self.box("met1", kdb.Box(left, self.mid_rail, right, top))
-        middle = kdb.Point((left + right) // 2, top - RISER_HEIGHT // 2)
-        pad = kdb.Box(left, top - RISER_HEIGHT, right, top)
-        wiring.via_stack(self.cell, _um(middle.x), _um(middle.y), "met1", "met3",
-                         width=_um(pad.width()), height=_um(pad.height()))
-        return pad
+        landing = kdb.Box(span.left, span.top - RISER_HEIGHT, span.right, span.top)
+        taken = self.region("met2").sized(tech.METAL_RULES["met2"].spacing)
+        wiring.via_stack(self.cell, _um(landing.center().x), _um(landing.center().y), "met1", "met3",
+                         width=_um(landing.width()), height=_um(landing.height()), long_axis="y")
+
+        # BAR OVER THE SOURCE STRIPES
+        nearer = max(right_of, key=lambda fp: fp.diff.right)
+        via = tech.CUT_RULES["via"]
+        bar = kdb.Region(kdb.Box(nearer.diff.left, landing.bottom, landing.right, landing.top)) - taken
+        bar = max(bar.each(), key=lambda polygon: polygon.bbox().right).bbox()
+        if bar.right != landing.right:
+            raise LayoutError("the VDD landing's met2 bar is cut off from the landing")
+        self.box("met2", bar)
+        pad = via.size + 2 * via.enclosure("met1").sides
+        for stripe in nearer.sources:
+            x = stripe.center().x
+            if bar.left + pad // 2 <= x <= bar.right - pad // 2:
+                self.box("met1", kdb.Box(x - pad // 2, bar.bottom, x + pad // 2, bar.top))
+                self.cut_column(via, x, bar.bottom + via.enclosure("met1").ends, bar.top - via.enclosure("met1").ends)
+        return span
+
+    def cut_column(self, cut, x, low, high):
+        pitch = cut.size + cut.spacing
+        count = (high - low + cut.spacing) // pitch
+        y = _snap(low + (high - low - (count * pitch - cut.spacing)) // 2)
+        for index in range(count):
+            bottom = y + index * pitch
+            self.box(cut.name, kdb.Box(x - cut.size // 2, bottom, x + cut.size // 2, bottom + cut.size))
+
+    def region(self, layer):
+        index = self.layout.find_layer(kdb.LayerInfo(*tech.layer(layer)))
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.cell.begin_shapes_rec(index)).merged()
 
     def to_level(self, stripe, y):
         """Extend a stripe in met1 to the rail at y."""

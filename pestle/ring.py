@@ -21,7 +21,7 @@ JOG_SPACING = 450       # ring A leg to ring B leg of a row hop
 # which offset every TAPB edge by 5 ps, so a VSS shield rises between ring A's legs
 # to give ring A as much. Both heights were matched on the extracted netlist, where
 # ring B carries 0.2 fF more in the bottom row; redo them when the cells change.
-JOG_SHIELD = (5570, 6120)   # shield top above the facing edge, top row and bottom row
+JOG_SHIELD = (5970, 6410)   # shield top above the facing edge, top row and bottom row
 TURN_EDGE = 300         # inner turning leg to the last cell's edge
 DIP_START = 600         # ring A padding dip of a turning hop, from the receiving cell's edge
 DIP_WIDTH = 800
@@ -48,6 +48,10 @@ STRAPS = (              # met3 straps at each end of the block, outside in: net,
     ("VSS", 3400, 1000),
 )
 POWER_GAP = 1600        # met5 VDD bus to met5 VSS bus
+BUS_ENDS = {            # met5 end straps that join each net's buses, from the edge: inner and outer x
+    "VSS": (0, 1600),
+    "VDD": (3200, 4800),
+}
 POWER_STRAPS = {        # met4 straps at each end of the block, from the edge: inner and outer x
     "VDD": (600, 2600),
     "VSS": (2900, 4900),
@@ -750,16 +754,22 @@ class _Tiler:
             self.drop(stack.transformed(trans), "met1", _across(band, self.full_width).transformed(trans))
 
         # BUSES
+        # Each net's two buses are joined at both ends by met5 straps: VSS at the edge,
+        # where its buses are the outer ones, and VDD inside it, between its own buses.
         for net, band in bands.items():
-            left, right = POWER_STRAPS[net][0], self.full_width - POWER_STRAPS[net][0]
-            levels = {(band.bottom, band.top), (-self.row_gap - band.top, -self.row_gap - band.bottom)}
-            for bottom, top in sorted(levels):
+            inner, outer = BUS_ENDS[net]
+            left, right = inner, self.full_width - inner
+            levels = sorted({(band.bottom, band.top), (-self.row_gap - band.top, -self.row_gap - band.bottom)})
+            for bottom, top in levels:
                 bus = kdb.Box(left, bottom, right, top)
                 _box(self.cell, "met5", bus)
                 for side in ("left", "right"):
                     land = wide[side, net] & bus
                     _cut_grid(self.cell, via4, kdb.Region(land.enlarged(-via4.enclosure("met4").sides)),
                               bus.enlarged(-via4.above.sides, -via4.above.sides))
+            low, high = levels[0][0], levels[-1][1]
+            for x1, x2 in ((inner, outer), (self.full_width - outer, self.full_width - inner)):
+                _box(self.cell, "met5", kdb.Box(x1, low, x2, high))
 
             # The extraction feeds a whole net from the one point of its label, so each
             # supply pin sits mid-block on its top-row bus, where met5 spreads it both ways.
@@ -790,16 +800,14 @@ class _Tiler:
             raise RingError(f"no via4 fits on the supply drop at {landing}")
 
     def riser_pad(self):
-        """The met3 pad at the top of the delay cell's VDD riser, in the cell's own coordinates."""
+        """The landing at the top of the delay cell's VDD riser, in the cell's own coordinates."""
+        span = delay.riser_span(self.width, self.source_bands()["VDD"].bottom)
+        landing = kdb.Box(span.left, span.top - delay.RISER_HEIGHT, span.right, span.top)
         layout = self.stage.layout()
-        metal = kdb.Region(self.stage.shapes(layout.find_layer(kdb.LayerInfo(*tech.layer("met3")))))
-        band = self.source_bands()["VDD"]
-        pads = [polygon.bbox() for polygon in metal.each()
-                if polygon.bbox().top <= band.top + tech.GRID_NM * 200 and polygon.bbox().bottom >= band.bottom
-                and polygon.bbox().width() > tech.METAL_RULES["met3"].width * 2]
-        if len(pads) != 1:
-            raise RingError(f"expected one VDD riser pad in the delay cell, found {len(pads)}")
-        return pads[0]
+        metal = kdb.Region(self.stage.shapes(layout.find_layer(kdb.LayerInfo(*tech.layer("met3"))))).merged()
+        if (kdb.Region(landing) - metal).is_empty():
+            return landing
+        raise RingError(f"the delay cell has no VDD riser landing on met3 over {landing}")
 
     def source_bands(self):
         """y ranges of the stage's p and n source diffusions, across the whole cell, held POWER_GAP apart."""

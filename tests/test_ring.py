@@ -228,3 +228,50 @@ def test_area_within_the_specification(drawn):
 def test_no_shield_left_floating(drawn):
     result, _, _ = drawn
     assert result.notes == []
+
+
+# SUPPLY GRID
+
+def region(layout, cell, layer_name, merged=True):
+    index = layout.find_layer(kdb.LayerInfo(*tech.layer(layer_name)))
+    assert index is not None, f"no {layer_name} in ring13"
+    shapes = kdb.Region(cell.begin_shapes_rec(index))
+    return shapes.merged() if merged else shapes
+
+
+def test_supply_pins_sit_on_the_met5_buses(drawn):
+    result, layout, cell = drawn
+    buses = region(layout, cell, "met5")
+    for net in ("VDD", "VSS"):
+        layer, pin = result.pins[net]
+        assert layer == "met5"
+        assert (kdb.Region(pin) - buses).is_empty(), f"{net} pin is off the met5 buses"
+
+
+def test_every_row_has_a_bus_of_each_supply(drawn):
+    _, layout, cell = drawn
+    buses = [polygon.bbox() for polygon in region(layout, cell, "met5", merged=False).each()]
+    width = cell.bbox().width()
+    long = [box for box in buses if box.width() > 0.9 * width]
+    assert len(long) == 4, f"expected four met5 buses across the block, found {len(long)}"
+    gaps = sorted(long, key=lambda box: box.bottom)
+    for lower, upper in zip(gaps, gaps[1:]):
+        assert upper.bottom - lower.top >= tech.METAL_RULES["met5"].spacing
+
+
+def test_every_active_cell_drops_both_supplies(drawn):
+    _, layout, cell = drawn
+    cuts = region(layout, cell, "via4")
+    buses = [polygon.bbox() for polygon in region(layout, cell, "met5", merged=False).each()]
+    per_bus = [cuts.interacting(kdb.Region(bus)).count() for bus in buses if bus.width() > 0.9 * cell.bbox().width()]
+    # Seven active cells in the top row and six in the bottom, each with one drop per supply, and the ends.
+    assert sorted(per_bus)[0] >= 6
+    assert sum(per_bus) >= 2 * 13
+
+
+def test_delay_cell_without_room_for_its_riser_is_refused(device_dir):
+    sizes = dict(CELLS.SIZES)
+    sizes["MPS"] = (96.0, 0.15, 8)     # sources that reach the cell's right edge
+    layout = CELLS.new_layout()
+    with pytest.raises(ring.RingError, match="no VDD riser"):
+        ring.ring(layout, sizes, build_dir=device_dir)

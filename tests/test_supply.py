@@ -210,12 +210,18 @@ def test_load_current_through_the_mesh(tmp_path):
 # SUPPLY COST
 
 def test_lock_table_gives_the_default_vctrl():
-    assert supply.locked_vctrl("tt", "27") == 0.8638137
+    table = CASES / "lock_table.csv"
+    assert supply.locked_vctrl("tt", "27", table) == 0.8638137
+    assert supply.locked_vctrl("ss", "85", table) == 1.0072124
+
+
+def test_committed_lock_table_has_the_tt_row():
+    assert 0.4 < supply.locked_vctrl("tt", "27") < 1.4
 
 
 def test_missing_lock_table_row_fails():
     with pytest.raises(supply.SupplyError, match="no row for tt at 26 C"):
-        supply.locked_vctrl("tt", "26")
+        supply.locked_vctrl("tt", "26", CASES / "lock_table.csv")
 
 
 def test_run_with_too_few_periods_fails(tmp_path, monkeypatch):

@@ -120,3 +120,18 @@ On the whole ring13 extracted with resistance, the ring saturated below 500 MHz 
 ## Shields of the row and turning hops
 
 Each row hop is padded to the common length by a jog in the gap between two cells, and ring A's jog sits inside ring B's. Ring B's outer legs ran beside the neighbouring cells and carried about 0.6 fF more per node than ring A's, which put every TAPB edge about 5 ps behind the TAP edges (6.7 ps of spacing error at tt). A VSS shield now rises between ring A's jog legs, and VSS shields run beside both turning hops in the bottom row, so that every ring node sees the same neighbourhood. On attempt 9 this brought the spacing error to 2.2 to 2.9 ps at tt 27 C, ss 85 C and ff -40 C, for 0.058 mA more at the tt lock and 2.8 % less top frequency at ss.
+
+## Supply grid of ring13
+
+The plan ran VDD and VSS as met1 rails along each row, fed by met3 straps at both ends of the block, with the pins on those straps. On signoff's RC netlist that network cost 3.3 % of the period at the tt lock point (the period with the extracted supplies against the same netlist with VDD and VSS each shorted to one node). Nearly all of it was shared resistance, not each device's own connection: with the average current of every stage source flowing at once, the sources sat 6 to 13 mV below VDD and 3.2 to 3.9 mV above VSS, against 0.2 to 0.5 mV from a device's own current alone. The drop grew along each row away from the straps and was largest in the middle of the bottom row, and the pin itself, a single point on a 0.8 um strap, took about 1.5 mV of it.
+
+The rails therefore get a grid on top:
+
+- Each row has a met5 VDD bus over its p-source band and a met5 VSS bus over its n-source band, across the whole block, 1.6 um or more apart.
+- At both ends of the block a met4 strap doubles the met3 VDD and VSS straps, each 2 um wide, and takes the buses' via4.
+- Each delay cell has a VDD landing (met1 to met3, 0.58 by 3 um) at the right edge of its p-source band, 5 um above the band's bottom. A met2 bar takes it left over the source stripes of the nearer p source, with a via1 column on each, and a met3 bar takes it right into the gap beside the cell, where a via stack climbs to the VDD bus. The outer VSS rail runs through every gap, and a via stack there climbs to the VSS bus.
+- The VDD and VSS pins are met5 rectangles mid-block on the top row's buses, because the extraction feeds a whole net from the one point of its label.
+
+Three things placed the landing. The row hops jog up each gap to 10.7 um above the facing edge (ring B's outer legs), and metal beside or over them loads ring B: a met1 riser from the VDD rail up the cell's edge put 0.16 to 0.22 fF more on every NB node of a row hop and 0.05 fF on NA. The landing therefore starts 2 um above the jogs and reaches the rail only through the source stripes. In the bottom row the tap routes cross the p-source band, and a wide landing under them put 0.25 fF more on TAPB7 to TAPB12 than on the other lines, so the landing is narrow and at the edge. The met5 buses add about 1.06 fF to every tap line, where the routes cross the bottom row under them, which costs about 25 uA at lock and moves no edge against another.
+
+The grid brings the shared drop to about 0.9 to 1.2 mV on VDD and 0.5 to 1.0 mV on VSS, and the supply cost to under 0.5 %. The rest is each device's own contacts: the licon resistance of the kit's extraction rules (585 Ohm a cut on p diffusion, 185 Ohm on n diffusion) is in series with every source, and a perfect metal grid would still leave 0.40 % (the extracted netlist with every supply node other than a device terminal merged into its port). The driving-point resistance of a single source therefore hardly moves (the PMOS stage source from 34 to 23 Ohm, the tap-buffer PMOS from 217 to 206 Ohm), and the 20 Ohm that was hoped for the tap buffers and switches is out of reach of metal: a 2.25 um finger holds six cuts on its source (98 Ohm of contact alone) and a 2.5 um switch finger seven (84 Ohm).
