@@ -176,11 +176,11 @@ def parse_device(line):
 
 # DRIVING-POINT RESISTANCE
 
-def resistance(netlist, name, nodes, reference=None):
-    """Resistance from each node to the reference nodes, through the resistors of the net alone.
+def _network(netlist, name, nodes, reference=None):
+    """The net's conductance matrix with the reference nodes tied to 0 V, factored.
 
-    The reference nodes are tied together at 0 V and 1 A is driven into one node at a time.
-    The default reference is the net's port node, the node named exactly as the net.
+    Returns the factor, the position of every free node in it, and the set of
+    reference nodes (lower case). Every node given must have a path to the reference.
     """
     key = name.lower()
     pairs = [(item.first.lower(), item.second.lower(), item.ohms) for item in netlist.resistors
@@ -225,20 +225,30 @@ def resistance(netlist, name, nodes, reference=None):
             raise SupplyError(f"{netlist.path}: net {name}: no resistive path from {node} to "
                               f"{' '.join(references)}")
     free = [position for node, position in index.items() if node not in grounded and label[position] in tied]
-    where = {position: order for order, position in enumerate(free)}
-
-    found = {node: 0.0 for node in nodes if node.lower() in grounded}
-    wanted = [node for node in dict.fromkeys(nodes) if node.lower() not in grounded]
-    if not wanted:
-        return found
+    where = {node: order for order, node in enumerate(node for node, position in index.items()
+                                                          if node not in grounded and label[position] in tied)}
+    if not free:
+        return None, where, grounded
     try:
         factor = splu(laplacian[free][:, free].tocsc())
     except RuntimeError as error:
         raise SupplyError(f"{netlist.path}: net {name}: the conductance matrix is singular ({error})") from None
+    return factor, where, grounded
+
+
+def resistance(netlist, name, nodes, reference=None):
+    """Resistance from each node to the reference nodes, through the resistors of the net alone.
+
+    The reference nodes are tied together at 0 V and 1 A is driven into one node at a time.
+    The default reference is the net's port node, the node named exactly as the net.
+    """
+    factor, where, grounded = _network(netlist, name, nodes, reference)
+    found = {node: 0.0 for node in nodes if node.lower() in grounded}
+    wanted = [node for node in dict.fromkeys(nodes) if node.lower() not in grounded]
     for start in range(0, len(wanted), SOLVE_COLUMNS):
         chunk = wanted[start:start + SOLVE_COLUMNS]
-        positions = [where[index[node.lower()]] for node in chunk]
-        current = np.zeros((len(free), len(chunk)))
+        positions = [where[node.lower()] for node in chunk]
+        current = np.zeros((len(where), len(chunk)))
         current[positions, range(len(chunk))] = 1.0
         voltage = factor.solve(current)
         for column, (node, position) in enumerate(zip(chunk, positions)):
@@ -246,6 +256,37 @@ def resistance(netlist, name, nodes, reference=None):
             if not (math.isfinite(ohms) and ohms > 0):
                 raise SupplyError(f"{netlist.path}: net {name}: no finite resistance from {node} ({ohms})")
             found[node] = float(ohms)
+    return found
+
+
+def drops(netlist, name, currents):
+    """Voltage of each node with every current (A into the net, by node) drawn at once, port at 0 V."""
+    factor, where, grounded = _network(netlist, name, list(currents))
+    drawn = np.zeros(len(where))
+    for node, amps in currents.items():
+        if node.lower() not in grounded:
+            drawn[where[node.lower()]] += amps
+    voltage = factor.solve(drawn) if factor is not None else drawn
+    return {node: 0.0 if node.lower() in grounded else float(voltage[where[node.lower()]]) for node in currents}
+
+
+def shared_drop(netlist, supplies=SUPPLIES, total=1.8e-3):
+    """Drop at the stage sources' supply terminals with total amps shared equally among them, per supply.
+
+    Returns, per supply, the drop of each terminal with all of them drawing at once and
+    with each drawing alone, in volts.
+    """
+    found = {}
+    for supply in supplies:
+        key = supply.lower()
+        terminals = [node for item in netlist.devices if kind(item) == "stage source"
+                     for _, node in ends_on(item, key)]
+        if not terminals:
+            raise SupplyError(f"{netlist.path}: no stage source has its source on {supply}")
+        each = total / len(terminals)
+        together = drops(netlist, supply, {node: each for node in terminals})
+        alone = resistance(netlist, supply, terminals)
+        found[supply] = {node: (together[node], alone[node] * each) for node in terminals}
     return found
 
 
@@ -443,6 +484,10 @@ def main(argv=None):
     table = commands.add_parser("table", help="supply resistance of every device type as a Markdown table")
     table.add_argument("netlist", help="RC-extracted SPICE netlist")
     table.add_argument("--subckt", help="subcircuit to read, when the file holds more than one")
+    shared = commands.add_parser("drop", help="drop at the stage sources with their mean current drawn at once")
+    shared.add_argument("netlist", help="RC-extracted SPICE netlist")
+    shared.add_argument("--subckt", help="subcircuit to read, when the file holds more than one")
+    shared.add_argument("--total-ma", type=float, default=1.8, help="current shared among the terminals of each supply")
     copy = commands.add_parser("short", help="write a copy with the VDD and VSS networks shorted")
     copy.add_argument("netlist")
     copy.add_argument("target")
@@ -460,6 +505,14 @@ def main(argv=None):
             netlist = read(args.netlist, args.subckt)
             found, dummies = measures(netlist)
             print(markdown(summarize(found), dummies, netlist.others), end="")
+        elif args.command == "drop":
+            netlist = read(args.netlist, args.subckt)
+            for supply, found in shared_drop(netlist, total=args.total_ma * 1e-3).items():
+                together = sorted(value[0] * 1e3 for value in found.values())
+                alone = sorted(value[1] * 1e3 for value in found.values())
+                print(f"{supply}: {len(found)} stage-source terminals, drop with all drawing "
+                      f"{together[0]:.2f} to {together[-1]:.2f} mV (median {np.median(together):.2f}), "
+                      f"each alone {alone[0]:.3f} to {alone[-1]:.3f} mV")
         elif args.command == "short":
             counts = short(args.netlist, args.target)
             print(f"{args.target}: {counts['resistors']} resistors and {counts['capacitors']} capacitors dropped, "

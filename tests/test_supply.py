@@ -47,6 +47,27 @@ def test_unbalanced_bridge():
     assert terminal("bridge") == pytest.approx(hand, rel=1e-12)
 
 
+def test_drops_with_every_current_at_once():
+    # 1 mA at t1 and 2 mA at t2 share the 10 Ohm to the port
+    netlist = supply.read(NETWORK, "shared")
+    found = supply.drops(netlist, "VSS", {"VSS__label2xt1": 1e-3, "VSS__label2xt2": 2e-3})
+    assert found["VSS__label2xt1"] == pytest.approx(10 * 3e-3 + 20 * 1e-3, rel=1e-12)
+    assert found["VSS__label2xt2"] == pytest.approx(10 * 3e-3 + 40 * 2e-3, rel=1e-12)
+
+
+def test_shared_drop_of_the_stage_sources():
+    # 3 mA shared by the two stage-source terminals, 1.5 mA each
+    found = supply.shared_drop(supply.read(NETWORK, "shared"), supplies=("VSS",), total=3e-3)["VSS"]
+    assert set(found) == {"VSS__label2xt1", "VSS__label2xt2"}
+    assert found["VSS__label2xt1"] == pytest.approx((10 * 3e-3 + 20 * 1.5e-3, (10 + 20) * 1.5e-3), rel=1e-12)
+    assert found["VSS__label2xt2"] == pytest.approx((10 * 3e-3 + 40 * 1.5e-3, (10 + 40) * 1.5e-3), rel=1e-12)
+
+
+def test_shared_drop_without_stage_sources_fails():
+    with pytest.raises(supply.SupplyError, match="no stage source has its source on VDD"):
+        supply.shared_drop(supply.read(NETWORK, "shared"), supplies=("VDD",))
+
+
 def test_port_node_measures_zero():
     assert terminal("series", node="VDD") == 0.0
 
@@ -85,7 +106,7 @@ def test_missing_subckt_fails():
 
 
 def test_several_subckts_need_a_name():
-    with pytest.raises(supply.SupplyError, match="holds 5 subcircuits"):
+    with pytest.raises(supply.SupplyError, match="holds 6 subcircuits"):
         supply.read(NETWORK)
 
 

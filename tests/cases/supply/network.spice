@@ -37,3 +37,13 @@ Rw2 VSS VSS__label2xt2 300
 Rw3 VSS VSS__label2xt3 200
 Rw4 VSS VSS__label2xt0 10
 .ends grid
+
+.subckt shared OUT VCTRL VSS
+X1 x0_xa_sn VCTRL VSS__label2xt1 VSS__label2xt0 sky130_fd_pr__nfet_01v8 w=10 l=0.2
+X2 x1_xa_sn VCTRL VSS__label2xt2 VSS__label2xt0 sky130_fd_pr__nfet_01v8 w=10 l=0.2
+X3 x0_xa_sn OUT x0_xa_sp VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
+Rw1 VSS VSS__label2xn0 10
+Rw2 VSS__label2xn0 VSS__label2xt1 20
+Rw3 VSS__label2xn0 VSS__label2xt2 40
+Rw4 VSS VSS__label2xt0 5
+.ends shared
