@@ -434,3 +434,43 @@ Review of the changes after the first lock runs
      - low
      - The model is not written. Its curve must come from its own table, not from the search seed.
      - views:verilog_a (pending).
+   * - G1
+     - The supply grid's stacks and risers stand beside the row hops' jogs, and ring B's outer legs are the nearer ones, so ring B could pick up capacitance that ring A does not (about 8 ps per fF of difference).
+     - high
+     - Measured on the extraction at each step: a met1 riser up the cell's edge put 0.16 to 0.22 fF more on every NB row-hop node. The landing now starts 2 um above the jogs and reaches the rail through the source stripes, and the row shields were raised 0.40 um (top row) and 0.29 um (bottom row), which leaves NA at 9.13 fF and NB at 9.08 fF on a top-row hop (9.00 and 8.95 before).
+     - Delay-cell study, Supply connections after RC extraction; spacing at the three corners in the sign-off run.
+   * - G2
+     - Both supply pins sit on the top row's buses, so the bottom row is fed through the block's ends and sees more drop than the top row.
+     - medium
+     - met5 end straps join each net's two buses at both ends of the block. With the mean stage-source current drawn at once the bottom row's sources sit 0.8 to 1.2 mV below VDD and 0.6 to 1.0 mV above VSS, the top row's 0.7 to 1.0 and 0.35 to 0.8 mV. No budget line is added, because the spacing row holds with it.
+     - `python3 -m pestle.supply drop`; spacing at the three corners in the sign-off run.
+   * - G3
+     - The plan blamed each device's own connection, and the change blames the shared rails; the 20 Ohm aim for the tap buffers and switches is left unmet without showing that metal cannot reach it, and the supply cost is given at tt only.
+     - medium
+     - The plan change says the shared drop was the cause and the contacts are the floor (0.40 % with a perfect grid). The 20 Ohm aim stays unmet: about half of the tap-buffer PMOS's 207 Ohm is its six cuts, the grid took 10 Ohm off the rest, and a second column of cuts on a wider source diffusion was not tried. The supply cost is measured at tt only, as the requirement asks.
+     - `python3 -m pestle.supply table` and `cost` (delay-cell study); tests/test_supply.py.
+   * - G4
+     - The tap-line figures do not say whether the met5 buses' capacitance is counted, and the current added by the change is stated at one corner.
+     - medium
+     - The 15.00 to 15.14 fF of wiring per tap line includes the buses' 1.06 fF. The supply current is stated at tt, ss_hot and ff_cold (1.962, 2.044 and 1.980 mA against 1.925, 2.043 and 1.944 mA), and the change buys the supply cost and the simulation speed that the reduced netlist needs.
+     - supply_current at the three corners in the sign-off run; the datasheet.
+   * - G5
+     - A reduced netlist that shorts the supplies would still move the period by about 0.4 %, over the 0.2 % bar, because the contacts in series with every source stay.
+     - medium
+     - None in this step. The reduction keeps each supply terminal's own resistance and is measured against the bars before it is taken.
+     - ring13:spec:spacing_mc (pending, reduced netlist and mismatch bench).
+   * - G6
+     - The faster ring makes the lock table stale, and CI fails when a lock point takes more than one transient.
+     - medium
+     - The lock table is refreshed from the lock bench's runs on this layout, and both spacing faults carry refreshed tables of their own.
+     - The stale-table check in .ci/run; tests/test_faults.py.
+   * - G7
+     - The LEF gives each supply one met5 rectangle on the top row, so an integrator that lands power there alone reproduces the row imbalance, and met5 over the block blocks a top-level grid.
+     - medium
+     - The README's LEF table names the pins' place. Every other met5 shape is OBS in Magic's LEF, and the top level must strap both rows' buses. Extra PORT shapes on the other buses are not written.
+     - The lef and rebuilt checks of the sign-off run.
+   * - G8
+     - The straps and stacks could widen the block or break the guard ring.
+     - low
+     - The block stays 104.10 x 85.44 um and the guard ring is untouched.
+     - area, guard_ring and feedback_ratio in the sign-off run; DRC and LVS.

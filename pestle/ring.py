@@ -21,7 +21,7 @@ JOG_SPACING = 450       # ring A leg to ring B leg of a row hop
 # which offset every TAPB edge by 5 ps, so a VSS shield rises between ring A's legs
 # to give ring A as much. Both heights were matched on the extracted netlist, where
 # ring B carries 0.2 fF more in the bottom row; redo them when the cells change.
-JOG_SHIELD = (5970, 6410)   # shield top above the facing edge, top row and bottom row
+JOG_SHIELD = (5570, 6120)   # shield top above the facing edge, top row and bottom row
 TURN_EDGE = 300         # inner turning leg to the last cell's edge
 DIP_START = 600         # ring A padding dip of a turning hop, from the receiving cell's edge
 DIP_WIDTH = 800
@@ -59,6 +59,7 @@ POWER_STRAPS = {        # met4 straps at each end of the block, from the edge: i
 COLUMN_INSET = 300      # supply via column to the cells on either side of its gap
 COLUMN_HEIGHT = 3000
 SUPPLY_PIN = 4000       # width of the met5 VDD and VSS pins
+BUS_CLEARANCE = 1000    # VDD bus below the landings it serves
 GUARD_SPACE = 400       # core to the guard ring's box
 GUARD_WIDTH = 340
 GUARD_OUTSIDE = 2 * tech.IMPLANT_ENCLOSURE + GUARD_WIDTH   # box edge to the ring's outer psdm edge
@@ -757,6 +758,9 @@ class _Tiler:
         # Each net's two buses are joined at both ends by met5 straps: VSS at the edge,
         # where its buses are the outer ones, and VDD inside it, between its own buses.
         for net, band in bands.items():
+            if net == "VDD":
+                # The VDD bus stops short of the band's bottom, which lies over the row hops' jogs.
+                band = kdb.Box(band.left, pad.bottom - BUS_CLEARANCE, band.right, band.top)
             inner, outer = BUS_ENDS[net]
             left, right = inner, self.full_width - inner
             levels = sorted({(band.bottom, band.top), (-self.row_gap - band.top, -self.row_gap - band.bottom)})

@@ -1,6 +1,6 @@
 # Delay cell study
 
-The ring is two 13-stage current-starved rings, A and B, coupled stage by stage into a pseudo-differential ring. Each of the 13 delay cells holds stage i of both rings, a pair of small cross-coupled inverters between OUTA and OUTB, one tap-buffer inverter per ring node and one clock inverter per tap line. One bias branch turns VCTRL into VBP for all 26 stages. We first sized the cell at schematic level (attempts 1 to 5), then redrew it narrow and tall in bands, extracted it, and sized it again against its extraction with the wiring that ring13 will add (attempts 6 to 9). On the RC-extracted ring13, attempt 9 turned out too slow at ss, so both switches grew again (attempts 10 to 12, see Speed at the ss corner after RC extraction). Attempt 12 is the committed design.
+The ring is two 13-stage current-starved rings, A and B, coupled stage by stage into a pseudo-differential ring. Each of the 13 delay cells holds stage i of both rings, a pair of small cross-coupled inverters between OUTA and OUTB, one tap-buffer inverter per ring node and one clock inverter per tap line. One bias branch turns VCTRL into VBP for all 26 stages. We first sized the cell at schematic level (attempts 1 to 5), then redrew it narrow and tall in bands, extracted it, and sized it again against its extraction with the wiring that ring13 will add (attempts 6 to 9). On the RC-extracted ring13, attempt 9 turned out too slow at ss, so both switches grew again (attempts 10 to 12, see Speed at the ss corner after RC extraction). Attempt 13 keeps the sizes of attempt 12 and adds a supply grid (see Supply connections after RC extraction); it is the committed design.
 
 After capacitance-only extraction, attempt 9 locks at all nine process and temperature cases between 0.75 V and 0.93 V, runs at 562.5 MHz at VCTRL = 1.4 V, ss, 85 C, and its systematic spacing error stays under 1.9 ps. Three targets are missed:
 
@@ -195,7 +195,7 @@ Each attempt is drawn and netlisted from one table (SIZES in blocks/ring13/cells
 
 - Attempt 10 meets both corners, with little margin at -40 C, for 0.059 mA more at tt.
 - Attempt 11 moves the PMOS switch to 2.5 um fingers and keeps the NMOS switch. It is the cheapest (0.013 mA more at tt) and misses both corners, most at 85 C.
-- Attempt 12 is the committed design. It runs 538 to 542 MHz at 1.4 V at ss, 85 C and -40 C and 541.19 MHz at ss, 27 C, for 0.041 mA (2.2 %) more at the tt lock than attempt 9.
+- Attempt 13 keeps the sizes of attempt 12 and adds a supply grid (see Supply connections after RC extraction); it is the committed design. It runs 538 to 542 MHz at 1.4 V at ss, 85 C and -40 C and 541.19 MHz at ss, 27 C, for 0.041 mA (2.2 %) more at the tt lock than attempt 9.
 - At ff the lock lies well above the 0.4 V floor. At 85 C attempt 12 runs 392.82 MHz at 0.72 V (and made one TAP0 edge in 8 ns at 0.6 V), and at -40 C it made only two TAP0 edges in 8 ns at 0.80 V, 3.21 ns apart.
 - Larger switches make the ring faster at the tt lock too, so it locks about 46 mV lower than attempt 9, which keeps the added current small.
 - The spacing error at the tt lock stays near 7 ps in every attempt, within 0.4 ps of attempt 9. The gaps alternate in sign from a TAP edge to the next TAPB edge, so most of it is the offset between ring A and ring B. The sign in the table only shows which of the alternating gaps is larger.
@@ -363,6 +363,75 @@ Each figure comes from `signoff extract signoff/ring13.toml ring13` (build/extra
 - signoff places a net's capacitance in four equal pieces on nodes chosen in name order by their share of Magic's capacitance. For a ring node one piece of about 2.1 fF lands on a single device terminal behind 0.4 to 0.7 kOhm of contact and gate resistance: the tap-buffer PMOS gate in the top row, a switch drain in the bottom row, the cross-coupled PMOS gate on some nodes. Which terminal it is flips with changes of a fraction of a percent. Moving the vias of the turning shields by 0.28 um moved NB1's piece from the tap-buffer gate to the cross-coupler gate, and TAPB1's edge by about 2 ps (the 2 ps gaps around TAPB1 in attempt 2). Figures under about 2 ps should be read with that in mind.
 - Not run: the other six cases, mismatch, the lock bench through signoff (these decks start from the operating point without its VBP kick), start-up patterns and the planted faults. The two fault patches were only checked to apply (`git apply --check`). `signoff run signoff/ring13.toml --only drc,lvs,pex` passes on ring13 and the cells, and `make test` passes.
 
+
+## Supply connections after RC extraction
+
+On signoff's RC netlist the supply network of ring13 cost 3.29 % of the period at the tt lock point: 1998.48 ps with the VDD and VSS networks as extracted against 1932.71 ps with each of them shorted to its port node, both at VCTRL = 0.8638 V (blocks/ring13/study/results/supply/before.md). Attempt 13 keeps every size of attempt 12 and the cell's outline, and adds a supply grid (doc/plan_changes.md, Supply grid of ring13). It brings the cost to 0.38 %.
+
+### Measures
+
+Both measures are in pestle.supply and run on the netlist that `signoff extract signoff/ring13.toml ring13` writes.
+
+- `python3 -m pestle.supply table NETLIST` gives the driving-point resistance from every source or drain on VDD or VSS to the port node, with only that net's resistors in place, as the median and worst of each device type. A switch is measured on its inner net against the drains of the stage sources on that net, tied together.
+- `python3 -m pestle.supply cost NETLIST --run DIR` runs two 8 ns transients at the lock table's tt 27 C voltage, one on the netlist and one on a copy with each supply network shorted to its port node, and prints the period of each (the last whole TAP0 period) and the cost in percent.
+
+### Cause
+
+The driving-point resistance of a single terminal did not explain the cost, because a terminal measured alone sees only its own current. With the mean current of every stage source flowing at once (1.8 mA on each supply), the stage sources sat 6.3 to 13.0 mV below VDD and 3.2 to 3.9 mV above VSS, against 0.47 mV (VDD) and 0.25 mV (VSS) with only one terminal's current. The drop grew along the rows away from the straps at the ends, and about 1.5 mV of it sat between the VDD port, one point on a 0.8 um met3 strap, and the rest of the net (`python3 -m pestle.supply drop NETLIST`, which solves each supply's resistor network with the current shared equally by the stage sources' terminals).
+
+We then changed the netlist of commit 3a9ecb9 and ran each copy at the tt lock point (VCTRL 0.8638 V, `speed.py run`, no VBP kick):
+
+| netlist change | f (MHz) | against the extracted netlist |
+|---|---|---|
+| none | 500.38 | |
+| VDD and VSS shorted | 517.41 | +3.40 % |
+| every supply node other than a device terminal merged into its port, the resistors to terminals kept | 515.36 | +2.99 % |
+
+The second row is a perfect metal grid that keeps each device's own contacts. It leaves 0.40 % of the cost, which is the floor of any metal change. The licon resistance of the kit's extraction rules (585 Ohm a cut on p diffusion, 185 Ohm on n diffusion) is in series with every source.
+
+### Attempt 13
+
+The grid was drawn in steps, each extracted with `signoff extract signoff/ring13.toml ring13` and run at the tt lock point.
+
+| step | supply cost at tt | what the extraction showed |
+|---|---|---|
+| met5 buses over the source bands, fed from the met3 straps | not run | the buses' via4 did not fit the 0.8 um straps, so the buses were fed only through the rails |
+| met4 straps 2 um wide at both ends, a met1 column from the VDD rail up each cell gap | 0.52 % | 4.97 ps of spacing error at a fixed VCTRL, because the column ran under the row hops' jogs |
+| VDD riser up the free part of the p-source band, landing at the band's top, met3 bar into the gap | 0.48 % | 0.25 fF more on TAPB7 to TAPB12, whose routes cross the riser in the bottom row |
+| riser narrowed to 0.58 um at the cell's edge | not run | 0.16 to 0.22 fF more on every NB node of a row hop, from the riser beside ring B's outer jog leg |
+| landing moved 2 um above the jogs and fed down the source stripes of the nearer p source through a met2 bar | 0.50 % | ring B's row-hop nodes 0.08 fF above ring A's; spacing error 3.73 / 4.07 ps at tt / ss_hot |
+| met5 end straps joining each net's two buses, row shields raised by 0.40 um (top row) and 0.29 um (bottom row) | 0.38 % | committed |
+
+The shields were tried 0.25 um higher as well, which gave 2.94 / 2.94 / 3.23 ps at tt, ss_hot and ff_cold against 2.79 / 2.84 / 2.82 ps. The supply cost of the committed step is 0.38 % at the tt lock point (VCTRL 0.8523 V, periods 1996.49 ps and 1988.94 ps, `python3 -m pestle.supply cost`). The second and third steps were run as two `speed.py run` transients at the previous table's 0.8638 V, the later ones with `pestle.supply cost` at 0.8523 V.
+
+| figure | attempt 12 | attempt 13 |
+|---|---|---|
+| supply cost at the tt lock point | 3.29 % | 0.38 % |
+| shared drop at the stage sources, VDD / VSS, 1.8 mA on each supply (`pestle.supply drop`) | 6.30 to 12.97 / 3.15 to 3.90 mV | 0.68 to 1.17 / 0.35 to 0.96 mV |
+| f at 1.4 V, ss 85 C (`speed.py run`, no VBP kick) | 525.2 MHz | 533.5 MHz |
+| spacing error, tt / ss_hot / ff_cold | 2.24 / 2.35 / 2.80 ps | 2.79 / 2.84 / 2.82 ps |
+| supply current, tt / ss_hot / ff_cold | 1.925 / 2.043 / 1.944 mA | 1.962 / 2.044 / 1.980 mA |
+| lock VCTRL, nine points | 0.778 to 1.025 V | 0.769 to 0.991 V |
+| wiring on the 26 tap lines | 13.89 to 14.08 fF | 15.00 to 15.14 fF |
+| wiring on NA / NB of a top-row hop | 9.00 / 8.95 fF | 9.13 / 9.08 fF |
+| delay cell, ring13 | 9.48 x 32.65 um, 104.10 x 85.44 um | unchanged |
+
+The attempt 12 column comes from the sign-off run of commit 71ec302 and the datasheet. The attempt 13 spacing, current and lock figures come from `signoff sim signoff/ring13.toml lock --at temp=-40,27,85` on this layout. The supply current rises by 37 uA at tt and 36 uA at ff_cold, because the met5 buses put about 1.06 fF on every tap line where the routes cross the bottom row (about 25 uA), and the rest is the fuller supply the devices now see. The spacing error rises by 0.55 ps at tt and 0.49 ps at ss_hot and stays within its 4 ps row. Its worst pair sits at stage 6 (TAP6 3.0 ps early at tt), where the turning hop's node gained 0.02 fF against 0.13 fF on the row hops. That is of the size that signoff's placement of a net's capacitance moves (see A/B offset after RC extraction), and the resizing that follows takes the systematic error up again.
+
+Driving-point resistance before and after, from `python3 -m pestle.supply table` (worst in brackets):
+
+| device | terminal | attempt 12 (Ohm) | attempt 13 (Ohm) | contacts alone (Ohm) |
+|---|---|---|---|---|
+| stage source PMOS, 12 um fingers | source | 33.8 (35.5) | 23.7 (24.8) | 16.7 |
+| stage source NMOS, 10 um fingers | source | 14.7 (16.6) | 11.6 (13.4) | 6.4 |
+| switch PMOS, 2.5 um fingers | source, to the stage-source drains | 120.7 (121.7) | 120.7 (121.7) | 84 |
+| switch NMOS, 1.25 um fingers | source, to the stage-source drains | 105.1 (105.5) | 105.1 (105.5) | 62 |
+| tap buffer PMOS, 2.25 um | source | 216.8 (218.4) | 206.7 (207.4) | 98 |
+| tap buffer NMOS, 0.42 um | source | 240.7 (242.2) | 239.8 (241.2) | 185 |
+| cross-coupler PMOS / NMOS, 0.42 um | source | 675.3 / 240.7 | 665.3 / 239.8 | 585 / 185 |
+| clock inverter PMOS / NMOS, 0.42 um | source | 675.5 / 240.7 | 665.4 / 239.8 | 585 / 185 |
+
+The last column is the licon resistance of the cuts that the kit's generator places on the source (one column, 0.34 um apart). The 20 Ohm hoped for the tap buffers and switches is not reached. Metal does not reach it, because most of each figure is the contacts and the diffusion and li1 between the device terminal and its cuts. More cuts need a wider source diffusion with a second column, which was not tried. The grid lowered the supply cost without it, so the figure no longer sets the ring's speed.
 
 ## Schematic-level study (attempts 1 to 5)
 

@@ -127,11 +127,11 @@ The plan ran VDD and VSS as met1 rails along each row, fed by met3 straps at bot
 
 The rails therefore get a grid on top:
 
-- Each row has a met5 VDD bus over its p-source band and a met5 VSS bus over its n-source band, across the whole block, 1.6 um or more apart.
+- Each row has a met5 VDD bus over the upper part of its p-source band and a met5 VSS bus over its n-source band, across the whole block, 1.6 um or more apart.
 - At both ends of the block a met4 strap doubles the met3 VDD and VSS straps, each 2 um wide, and takes the buses' via4.
 - Each delay cell has a VDD landing (met1 to met3, 0.58 by 3 um) at the right edge of its p-source band, 5 um above the band's bottom. A met2 bar takes it left over the source stripes of the nearer p source, with a via1 column on each, and a met3 bar takes it right into the gap beside the cell, where a via stack climbs to the VDD bus. The outer VSS rail runs through every gap, and a via stack there climbs to the VSS bus.
 - The VDD and VSS pins are met5 rectangles mid-block on the top row's buses, because the extraction feeds a whole net from the one point of its label.
 
-Three things placed the landing. The row hops jog up each gap to 10.7 um above the facing edge (ring B's outer legs), and metal beside or over them loads ring B: a met1 riser from the VDD rail up the cell's edge put 0.16 to 0.22 fF more on every NB node of a row hop and 0.05 fF on NA. The landing therefore starts 2 um above the jogs and reaches the rail only through the source stripes. In the bottom row the tap routes cross the p-source band, and a wide landing under them put 0.25 fF more on TAPB7 to TAPB12 than on the other lines, so the landing is narrow and at the edge. The met5 buses add about 1.06 fF to every tap line, where the routes cross the bottom row under them, which costs about 25 uA at lock and moves no edge against another.
+The extraction placed the landing and the VDD bus. The row hops jog up each gap to 10.7 um above the facing edge (ring B's outer legs), and metal beside or over them loads ring B: a met1 riser from the VDD rail up the cell's edge put 0.16 to 0.22 fF more on every NB node of a row hop and 0.05 fF on NA. The landing therefore starts 2 um above the jogs and reaches the rail only through the source stripes, and the VDD bus starts 1 um below the landings: over the whole band it lay over the top of the jogs and put 0.09 fF more on every NB node of a row hop, which took 0.4 um of extra shield height on ring A to balance and left the turning nodes 0.1 fF light (2.9 ps of spacing error at TAP6). With the narrower bus the row shields keep their heights, and the 26 ring nodes carry 0.01 to 0.03 fF more than before the grid. In the bottom row the tap routes cross the p-source band, and a wide landing under them put 0.25 fF more on TAPB7 to TAPB12 than on the other lines, so the landing is narrow and at the edge. The met5 buses add about 0.87 fF to every tap line, where the routes cross the bottom row under them, which costs about 20 uA at lock and moves no edge against another. The 26 lines carry 14.82 to 14.96 fF of extracted wiring, 0.14 fF apart (0.19 fF before).
 
-The grid brings the shared drop to about 0.9 to 1.2 mV on VDD and 0.5 to 1.0 mV on VSS, and the supply cost to under 0.5 %. The rest is each device's own contacts: the licon resistance of the kit's extraction rules (585 Ohm a cut on p diffusion, 185 Ohm on n diffusion) is in series with every source, and a perfect metal grid would still leave 0.40 % (the extracted netlist with every supply node other than a device terminal merged into its port). The driving-point resistance of a single source therefore hardly moves (the PMOS stage source from 34 to 23 Ohm, the tap-buffer PMOS from 217 to 206 Ohm), and the 20 Ohm that was hoped for the tap buffers and switches is out of reach of metal: a 2.25 um finger holds six cuts on its source (98 Ohm of contact alone) and a 2.5 um switch finger seven (84 Ohm).
+The grid brings the drop at the stage sources, with the mean current of every source drawn at once, from 6.3 to 13.0 mV to 0.7 to 1.3 mV on VDD and from 3.2 to 3.9 mV to 0.35 to 1.0 mV on VSS, and the supply cost from 3.29 % to 0.39 % at the tt lock point. The rest is each device's own contacts: the licon resistance of the kit's extraction rules (585 Ohm a cut on p diffusion, 185 Ohm on n diffusion) is in series with every source, and a perfect metal grid would still leave 0.40 % on the netlist before the grid (every supply node other than a device terminal merged into its port). The driving-point resistance of a single source therefore hardly moves (the PMOS stage source from 34 to 24 Ohm, the tap-buffer PMOS from 217 to 207 Ohm). The 20 Ohm that was hoped for the tap buffers and switches is not reached: a 2.25 um finger holds six cuts on its source (98 Ohm of contact alone), a 2.5 um switch finger seven (84 Ohm), and the grid, which changed only metal above met1, took 10 Ohm off the rest. A second column of cuts on a wider source diffusion was not tried. This section replaces the plan's Supply connections, which put the cost in each device's own connection.
