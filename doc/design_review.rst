@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), E1 and E2 from the first extraction of the delay cell, D1 to D5 from one fresh review of the plan's step after that extraction (the reviewer saw only the requirements and the plan), E3 to E8 from the extracted delay-cell study, F1 to F10 from one fresh review of the plan changes made after that study (the reviewer saw only the specification and the plan with its changes), L1 to L8 from the first lock-bench runs on the RC-extracted ring13, M1 to M9 from one fresh review of the plan changes made in that step (the reviewer saw only the specification and the plan with its changes), and G1 to G8 from one fresh review of the supply grid of ring13 (the reviewer saw only the specification and the plan with its changes). Where the covering run belongs to later work, the pending row that stands for it is named.
+The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), E1 and E2 from the first extraction of the delay cell, D1 to D5 from one fresh review of the plan's step after that extraction (the reviewer saw only the requirements and the plan), E3 to E8 from the extracted delay-cell study, F1 to F10 from one fresh review of the plan changes made after that study (the reviewer saw only the specification and the plan with its changes), L1 to L8 from the first lock-bench runs on the RC-extracted ring13, M1 to M9 from one fresh review of the plan changes made in that step (the reviewer saw only the specification and the plan with its changes), G1 to G8 from one fresh review of the supply grid of ring13 (the reviewer saw only the specification and the plan with its changes), and K1 from the sign-off run of that grid. Where the covering run belongs to later work, the pending row that stands for it is named.
 
 Findings on the plan
 --------------------
@@ -437,7 +437,7 @@ Review of the changes after the first lock runs
    * - G1
      - The supply grid's stacks and risers stand beside the row hops' jogs, and ring B's outer legs are the nearer ones, so ring B could pick up capacitance that ring A does not (about 8 ps per fF of difference).
      - high
-     - Measured on the extraction at each step: a met1 riser up the cell's edge put 0.16 to 0.22 fF more on every NB row-hop node. The landing now starts 2 um above the jogs and reaches the rail through the source stripes, and the row shields were raised 0.40 um (top row) and 0.29 um (bottom row), which leaves NA at 9.13 fF and NB at 9.08 fF on a top-row hop (9.00 and 8.95 before).
+     - Measured on the extraction at each step: a met1 riser up the cell's edge put 0.16 to 0.22 fF more on every NB row-hop node. The landing now starts 2 um above the jogs and reaches the rail through the source stripes, and the VDD bus starts 1 um below the landings, clear of the jogs. Every ring node carries 0.01 to 0.03 fF more than before the grid (NA 9.01 fF and NB 8.98 fF on a top-row hop, 9.00 and 8.95 before), and the row shields keep their heights.
      - Delay-cell study, Supply connections after RC extraction; spacing at the three corners in the sign-off run.
    * - G2
      - Both supply pins sit on the top row's buses, so the bottom row is fed through the block's ends and sees more drop than the top row.
@@ -452,7 +452,7 @@ Review of the changes after the first lock runs
    * - G4
      - The tap-line figures do not say whether the met5 buses' capacitance is counted, and the current added by the change is stated at one corner.
      - medium
-     - The 15.00 to 15.14 fF of wiring per tap line includes the buses' 1.06 fF. The supply current is stated at tt, ss_hot and ff_cold (1.962, 2.044 and 1.980 mA against 1.925, 2.043 and 1.944 mA), and the change buys the supply cost and the simulation speed that the reduced netlist needs.
+     - The 15.00 to 15.14 fF of wiring per tap line includes the buses' 1.06 fF. The supply current is stated at tt, ss_hot and ff_cold (1.953, 2.032 and 1.971 mA against 1.925, 2.043 and 1.944 mA), and the change buys the supply cost and the simulation speed that the reduced netlist needs.
      - supply_current at the three corners in the sign-off run; the datasheet.
    * - G5
      - A reduced netlist that shorts the supplies would still move the period by about 0.4 %, over the 0.2 % bar, because the contacts in series with every source stay.
@@ -474,3 +474,8 @@ Review of the changes after the first lock runs
      - low
      - The block stays 104.10 x 85.44 um and the guard ring is untouched.
      - area, guard_ring and feedback_ratio in the sign-off run; DRC and LVS.
+   * - K1
+     - With the supply grid the spacing error rises from 2.24 / 2.35 / 2.80 ps to 3.07 / 3.33 / 2.75 ps at tt, ss_hot and ff_cold. TAP6 lies 3.1 ps early and the bottom row's TAP edges 1 to 2.5 ps early against their TAPB neighbours, although ring nodes and tap lines kept their capacitance within 0.03 fF.
+     - medium
+     - None in this step: the row and turning shields were matched while the supply drop still spread the tap buffers' delay over 3.5 ps. They are matched again with the resizing for mismatch, whose target is 2.0 ps of systematic error. The spacing row holds with 0.67 ps of margin.
+     - spacing at the three corners in the sign-off run; ring13:spec:spacing_mc (pending).

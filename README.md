@@ -30,7 +30,7 @@ make test       # installs the Python packages if missing, then runs pytest
 
 | path | contents |
 |---|---|
-| pestle/ | layout primitives (magic, wiring, delay, pair, mirror, guard, ring), the readout sizing (sizing) and Y-line sampling model (vernier), the lock table of the lock testbench (lock), the wiring estimate (estimate), the layout check of ring13 (layout_check), the LEF writer (lef) and edge analysis with the lock post script (taps) |
+| pestle/ | layout primitives (magic, wiring, delay, pair, mirror, guard, ring), the readout sizing (sizing) and Y-line sampling model (vernier), the lock table of the lock testbench (lock), the wiring estimate (estimate), the layout check of ring13 (layout_check), the LEF writer (lef), edge analysis with the lock post script (taps), the supply resistance, shared drop and supply cost of an RC netlist (supply) and the fixed-VCTRL transient of ring13 that the studies run (transient) |
 | blocks/ring13/ | schematics and symbols of ring13 and its cells, and the layout scripts (cells.py, ring13.py), the lock testbench (lock_tb.sch) with its lock table, and the datasheet (datasheet.md) with its generator (datasheet.py) |
 | blocks/ring13/study/ | the delay-cell study: deck templates, driver and result tables |
 | lef/ | the LEF view of ring13 as handed over, a copy of build/lef/ring13.lef |

@@ -366,7 +366,7 @@ Each figure comes from `signoff extract signoff/ring13.toml ring13` (build/extra
 
 ## Supply connections after RC extraction
 
-On signoff's RC netlist the supply network of ring13 cost 3.29 % of the period at the tt lock point: 1998.48 ps with the VDD and VSS networks as extracted against 1932.71 ps with each of them shorted to its port node, both at VCTRL = 0.8638 V (blocks/ring13/study/results/supply/before.md). Attempt 13 keeps every size of attempt 12 and the cell's outline, and adds a supply grid (doc/plan_changes.md, Supply grid of ring13). It brings the cost to 0.38 %.
+On signoff's RC netlist the supply network of ring13 cost 3.29 % of the period at the tt lock point: 1998.48 ps with the VDD and VSS networks as extracted against 1932.71 ps with each of them shorted to its port node, both at VCTRL = 0.8638 V (blocks/ring13/study/results/supply/before.md). Attempt 13 keeps every size of attempt 12 and the cell's outline, and adds a supply grid (doc/plan_changes.md, Supply grid of ring13). It brings the cost to 0.39 %.
 
 ### Measures
 
@@ -400,23 +400,24 @@ The grid was drawn in steps, each extracted with `signoff extract signoff/ring13
 | VDD riser up the free part of the p-source band, landing at the band's top, met3 bar into the gap | 0.48 % | 0.25 fF more on TAPB7 to TAPB12, whose routes cross the riser in the bottom row |
 | riser narrowed to 0.58 um at the cell's edge | not run | 0.16 to 0.22 fF more on every NB node of a row hop, from the riser beside ring B's outer jog leg |
 | landing moved 2 um above the jogs and fed down the source stripes of the nearer p source through a met2 bar | 0.50 % | ring B's row-hop nodes 0.08 fF above ring A's; spacing error 3.73 / 4.07 ps at tt / ss_hot |
-| met5 end straps joining each net's two buses, row shields raised by 0.40 um (top row) and 0.29 um (bottom row) | 0.38 % | committed |
+| met5 end straps joining each net's two buses, row shields raised by 0.40 um (top row) and 0.29 um (bottom row) to rebalance ring A | 0.38 % | NA and NB balanced, but every row-hop node 0.13 fF heavier and the turning nodes 0.02 to 0.05 fF; spacing error 3.09 / 3.31 / 2.77 ps |
+| VDD bus started 1 um below the landings, row shields back at their old heights | 0.39 % | committed; the VDD bus over the jogs had put 0.09 fF on every NB row-hop node |
 
-The shields were tried 0.25 um higher as well, which gave 2.94 / 2.94 / 3.23 ps at tt, ss_hot and ff_cold against 2.79 / 2.84 / 2.82 ps. The supply cost of the committed step is 0.38 % at the tt lock point (VCTRL 0.8523 V, periods 1996.49 ps and 1988.94 ps, `python3 -m pestle.supply cost`). The second and third steps were run as two `speed.py run` transients at the previous table's 0.8638 V, the later ones with `pestle.supply cost` at 0.8523 V.
+With the raised shields the spacing error depended on the VBP kick of the lock table (2.79 / 2.84 / 2.82 ps from an older table, 3.09 / 3.31 / 2.77 ps from its own), and shields 0.25 um higher still gave 2.94 / 2.94 / 3.23 ps. The supply cost of the committed step is 0.39 % at the tt lock point (VCTRL 0.8523 V, periods 1990.87 ps and 1983.16 ps, `python3 -m pestle.supply cost`). The second and third steps were run as two `speed.py run` transients at the previous table's 0.8638 V, the later ones with `pestle.supply cost` at 0.8523 V.
 
 | figure | attempt 12 | attempt 13 |
 |---|---|---|
-| supply cost at the tt lock point | 3.29 % | 0.38 % |
-| shared drop at the stage sources, VDD / VSS, 1.8 mA on each supply (`pestle.supply drop`) | 6.30 to 12.97 / 3.15 to 3.90 mV | 0.68 to 1.17 / 0.35 to 0.96 mV |
-| f at 1.4 V, ss 85 C (`speed.py run`, no VBP kick) | 525.2 MHz | 533.5 MHz |
-| spacing error, tt / ss_hot / ff_cold | 2.24 / 2.35 / 2.80 ps | 2.79 / 2.84 / 2.82 ps |
-| supply current, tt / ss_hot / ff_cold | 1.925 / 2.043 / 1.944 mA | 1.962 / 2.044 / 1.980 mA |
-| lock VCTRL, nine points | 0.778 to 1.025 V | 0.769 to 0.991 V |
-| wiring on the 26 tap lines | 13.89 to 14.08 fF | 15.00 to 15.14 fF |
-| wiring on NA / NB of a top-row hop | 9.00 / 8.95 fF | 9.13 / 9.08 fF |
+| supply cost at the tt lock point | 3.29 % | 0.39 % |
+| shared drop at the stage sources, VDD / VSS, 1.8 mA on each supply (`pestle.supply drop`) | 6.30 to 12.97 / 3.15 to 3.90 mV | 0.69 to 1.27 / 0.35 to 0.96 mV |
+| f at 1.4 V, ss 85 C (`speed.py run`, no VBP kick) | 525.2 MHz | 534.9 MHz |
+| spacing error, tt / ss_hot / ff_cold | 2.24 / 2.35 / 2.80 ps | 3.07 / 3.33 / 2.75 ps |
+| supply current, tt / ss_hot / ff_cold | 1.925 / 2.043 / 1.944 mA | 1.953 / 2.032 / 1.971 mA |
+| lock VCTRL, nine points | 0.778 to 1.025 V | 0.768 to 0.987 V |
+| wiring on the 26 tap lines | 13.89 to 14.08 fF | 14.82 to 14.96 fF |
+| wiring on NA / NB of a top-row hop | 9.00 / 8.95 fF | 9.01 / 8.98 fF |
 | delay cell, ring13 | 9.48 x 32.65 um, 104.10 x 85.44 um | unchanged |
 
-The attempt 12 column comes from the sign-off run of commit 71ec302 and the datasheet. The attempt 13 spacing, current and lock figures come from `signoff sim signoff/ring13.toml lock --at temp=-40,27,85` on this layout. The supply current rises by 37 uA at tt and 36 uA at ff_cold, because the met5 buses put about 1.06 fF on every tap line where the routes cross the bottom row (about 25 uA), and the rest is the fuller supply the devices now see. The spacing error rises by 0.55 ps at tt and 0.49 ps at ss_hot and stays within its 4 ps row. Its worst pair sits at stage 6 (TAP6 3.0 ps early at tt), where the turning hop's node gained 0.02 fF against 0.13 fF on the row hops. That is of the size that signoff's placement of a net's capacitance moves (see A/B offset after RC extraction), and the resizing that follows takes the systematic error up again.
+The attempt 12 column comes from the sign-off run of commit 71ec302 and the datasheet. The attempt 13 spacing, current and lock figures come from `signoff run signoff/ring13.toml` on this layout, where every one of the 12 lock points locked in one transient from the refreshed table. The supply current rises by 28 uA at tt and 27 uA at ff_cold and falls by 11 uA at ss_hot. The met5 buses put about 0.87 fF on every tap line where the routes cross the bottom row (about 20 uA), and the faster ring locks at about 13 mV less VCTRL at tt and 46 mV less at ss 85 C. The spacing error rises by 0.83 ps at tt and 0.98 ps at ss_hot, falls by 0.05 ps at ff_cold, and stays within its 4 ps row. Its worst pair is TAPB5 to TAP6 at tt and ss_hot, where TAP6 lies 3.1 ps early, and the TAP edges of the bottom row lie 1 to 2.5 ps early against their TAPB neighbours. Before the grid the edges lay between 1.9 ps early and 1.7 ps late at tt, with TAP6 1.7 ps early (datasheet, tap phase errors). The ring nodes carry within 0.03 fF of their old capacitance and the spread of the tap lines narrows from 0.19 to 0.14 fF, so the change does not come from the wiring of the ring. Before the grid the supply drop along the rows spread the tap buffers' delay over 3.5 ps (see A/B offset after RC extraction), and the row and turning shields were matched with that spread in place. We take the shields up again with the resizing for mismatch, whose target is a systematic error of at most 2.0 ps.
 
 Driving-point resistance before and after, from `python3 -m pestle.supply table` (worst in brackets):
 
@@ -426,10 +427,10 @@ Driving-point resistance before and after, from `python3 -m pestle.supply table`
 | stage source NMOS, 10 um fingers | source | 14.7 (16.6) | 11.6 (13.4) | 6.4 |
 | switch PMOS, 2.5 um fingers | source, to the stage-source drains | 120.7 (121.7) | 120.7 (121.7) | 84 |
 | switch NMOS, 1.25 um fingers | source, to the stage-source drains | 105.1 (105.5) | 105.1 (105.5) | 62 |
-| tap buffer PMOS, 2.25 um | source | 216.8 (218.4) | 206.7 (207.4) | 98 |
+| tap buffer PMOS, 2.25 um | source | 216.8 (218.4) | 206.8 (207.5) | 98 |
 | tap buffer NMOS, 0.42 um | source | 240.7 (242.2) | 239.8 (241.2) | 185 |
-| cross-coupler PMOS / NMOS, 0.42 um | source | 675.3 / 240.7 | 665.3 / 239.8 | 585 / 185 |
-| clock inverter PMOS / NMOS, 0.42 um | source | 675.5 / 240.7 | 665.4 / 239.8 | 585 / 185 |
+| cross-coupler PMOS / NMOS, 0.42 um | source | 675.3 / 240.7 | 665.4 / 239.8 | 585 / 185 |
+| clock inverter PMOS / NMOS, 0.42 um | source | 675.5 / 240.7 | 665.5 / 239.8 | 585 / 185 |
 
 The last column is the licon resistance of the cuts that the kit's generator places on the source (one column, 0.34 um apart). The 20 Ohm hoped for the tap buffers and switches is not reached. Metal does not reach it, because most of each figure is the contacts and the diffusion and li1 between the device terminal and its cuts. More cuts need a wider source diffusion with a second column, which was not tried. The grid lowered the supply cost without it, so the figure no longer sets the ring's speed.
 
