@@ -195,18 +195,6 @@ def _via(cell, x, y, bottom, top, width=None, height=None):
                             height=None if height is None else _um(height))
 
 
-def _cut_column(cell, cut, x, low, high):
-    pitch = cut.size + cut.spacing
-    count = (high - low + cut.spacing) // pitch
-    if count < 1:
-        return 0
-    y = _grid(low + (high - low - (count * pitch - cut.spacing)) // 2)
-    for index in range(count):
-        bottom = y + index * pitch
-        _box(cell, cut.name, kdb.Box(x - cut.size // 2, bottom, x + cut.size // 2, bottom + cut.size))
-    return count
-
-
 def _cut_grid(cell, cut, region, limit):
     """Cuts on the cut's own pitch wherever a whole cut fits in region and inside the box limit."""
     pitch = cut.size + cut.spacing
@@ -707,10 +695,10 @@ class _Tiler:
         return strips
 
     def power_grid(self):
-        """met5 VDD and VSS buses over the source bands of both rows, fed at both ends by the straps.
+        """met5 VDD and VSS buses over the source bands of both rows, joined and fed at both ends of the block.
 
-        The buses drop to the rails through a via column in every gap between two
-        cells of a row, where met4 is free of tap routes in both rows.
+        Every active cell drops both supplies through via stacks in the gap on its
+        right, where met4 is free of tap routes in both rows.
         """
         via3, via4 = tech.CUT_RULES["via3"], tech.CUT_RULES["via4"]
         bands = self.source_bands()
@@ -733,10 +721,7 @@ class _Tiler:
                                                                  -via3.enclosure("met3").ends)), strap)
 
         # VDD DROPS
-        # Each active cell brings VDD up its riser to a met3 pad at the top of its p-source
-        # band. A met3 bar takes the pad into the gap on its right, where the stack to the
-        # bus stands clear of the tap routes.
-        riser = self.stage_pins["VDD"][1]
+        # A met3 bar takes each cell's VDD landing into the gap on its right.
         pad = self.riser_pad()
         for trans, _ in self.placed.values():
             bar = kdb.Box(pad.left, pad.bottom, self.width + self.cell_gap - COLUMN_INSET, pad.top)
