@@ -754,7 +754,7 @@ class _TallBuilder(_Builder):
         if span.left < max(fp.diff.right for fp in right_of) + RISER_CLEAR:
             return None
         landing = kdb.Box(span.left, span.top - RISER_HEIGHT, span.right, span.top)
-        taken = self.region("met2").sized(tech.METAL_RULES["met2"].spacing)
+        taken = _region(self.cell, "met2").sized(tech.METAL_RULES["met2"].spacing)
         wiring.via_stack(self.cell, _um(landing.center().x), _um(landing.center().y), "met1", "met3",
                          width=_um(landing.width()), height=_um(landing.height()), long_axis="y")
 
@@ -781,12 +781,6 @@ class _TallBuilder(_Builder):
         for index in range(count):
             bottom = y + index * pitch
             self.box(cut.name, kdb.Box(x - cut.size // 2, bottom, x + cut.size // 2, bottom + cut.size))
-
-    def region(self, layer):
-        index = self.layout.find_layer(kdb.LayerInfo(*tech.layer(layer)))
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(self.cell.begin_shapes_rec(index)).merged()
 
     def to_level(self, stripe, y):
         """Extend a stripe in met1 to the rail at y."""
