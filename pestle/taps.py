@@ -152,12 +152,82 @@ def read_supply(path):
     return pairs["IDD"]
 
 
+# PLL DIVIDER
+
+DIVIDER_COLUMNS = ("time", "v(vdd)", "v(tap0)", "v(pllclk)", "v(divq)")
+DIVIDER_WINDOWS = 2
+
+
+def read_divider(path):
+    """Columns of the divider file that the lock deck writes with wrdata, by name."""
+    try:
+        with open(path) as file:
+            lines = file.read().splitlines()
+    except OSError as error:
+        raise EdgeError(f"cannot read the divider file {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise EdgeError(f"the divider file {path} is not text") from None
+    if not lines:
+        raise EdgeError(f"the divider file {path} is empty")
+    header = tuple(name.lower() for name in lines[0].split())
+    if header != DIVIDER_COLUMNS:
+        raise EdgeError(f"{path}: columns {' '.join(header) or 'none'}, expected {' '.join(DIVIDER_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(DIVIDER_COLUMNS):
+            raise EdgeError(f"{path}:{number}: expected {len(DIVIDER_COLUMNS)} numbers, got {line.strip()!r}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise EdgeError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
+    table = np.array(rows, dtype=float).reshape(-1, len(DIVIDER_COLUMNS))
+    if len(table) < 2:
+        raise EdgeError(f"{path}: fewer than two samples")
+    if not np.all(np.isfinite(table)):
+        raise EdgeError(f"{path}: non-finite values")
+    if not np.all(np.diff(table[:, 0]) > 0):
+        raise EdgeError(f"{path}: time does not increase from row to row")
+    return {name: table[:, k] for k, name in enumerate(DIVIDER_COLUMNS)}
+
+
+def divider_figures(time, vdd, tap0, pllclk, q, windows=DIVIDER_WINDOWS):
+    """Least high level of PLLCLK and the count of missed divider edges over the last periods.
+
+    Each window runs from one falling edge of TAP0 to the next. PLLCLK rises once
+    in it, and the divide-by-two output must change state exactly once, so a
+    window with no change, or with more than one, is a missed edge. The windows
+    are taken from TAP0, not from PLLCLK, so a clock too weak to cross VDD/2
+    still counts its periods.
+    """
+    time = np.asarray(time, dtype=float)
+    level = float(np.mean(vdd)) / 2
+    if not level > 0:
+        raise EdgeError("the divider file gives no positive VDD")
+    falls = crossings(time, tap0, level, rising=False)
+    if len(falls) < windows + 1:
+        raise EdgeError(f"TAP0 falls {len(falls)} times, too few for {windows} divider periods")
+    changes = np.sort(np.concatenate([crossings(time, q, level, rising=True),
+                                      crossings(time, q, level, rising=False)]))
+    bounds = falls[-windows - 1:]
+    highs, missed = [], 0
+    for start, stop in zip(bounds, bounds[1:]):
+        inside = (time >= start) & (time < stop)
+        highs.append(float(np.max(np.asarray(pllclk, dtype=float)[inside])))
+        if np.count_nonzero((changes >= start) & (changes < stop)) != 1:
+            missed += 1
+    return min(highs), missed
+
+
 # COMMAND LINE
 
-def post(edges_path, supply_path, curve_path=None):
+def post(edges_path, supply_path, divider_path, curve_path=None):
     """Figures of one lock-bench run, as name = value lines."""
     edges, period_s = read_edges(edges_path, vernier.line_names())
     idd = read_supply(supply_path)
+    columns = read_divider(divider_path)
+    high, missed = divider_figures(columns["time"], columns["v(vdd)"], columns["v(tap0)"], columns["v(pllclk)"],
+                                   columns["v(divq)"])
     spacing = abs(worst_spacing(spacing_errors(list(edges.values()), period_s)))
     readout = vernier.sweep(edges, period_s)
     if curve_path is not None:
@@ -168,6 +238,8 @@ def post(edges_path, supply_path, curve_path=None):
         f"idd_ma = {idd * 1e3:.5f}",
         f"dnl_lsb = {readout.dnl_lsb:.4f}",
         f"dead_zone_ps = {readout.dead_zone_ps:.6f}",
+        f"pllclk_high_v = {high:.4f}",
+        f"pllclk_missed_edges = {missed}",
     ])
 
 
@@ -186,21 +258,26 @@ def main(argv=None):
                     "delivered by VDD in A, positive. Names are case-insensitive and the '=' may be left out, so "
                     "ngspice's print writes this format (set numdgt=12). Edge times may count from any common "
                     "origin. A meas result keeps seven digits, so edges measured from the start of their period "
-                    "(trig at=...) resolve 1 fs where absolute times of 20 ns resolve only 10 fs. Without --edges "
-                    "and --supply the files are tap_edges.txt and supply.txt in $SIGNOFF_DIR.",
+                    "(trig at=...) resolve 1 fs where absolute times of 20 ns resolve only 10 fs. The divider file "
+                    "is wrdata's table of time, v(vdd), v(tap0), v(pllclk) and v(divq) over the locked transient "
+                    "(wr_singlescale, wr_vecnames), from which pllclk_high_v and pllclk_missed_edges are taken over "
+                    "the last two periods between falling edges of TAP0. Without --edges, --supply and --divider the "
+                    "files are tap_edges.txt, supply.txt and divider.txt in $SIGNOFF_DIR.",
     )
     lock.add_argument("--edges", default=folder and os.path.join(folder, "tap_edges.txt"),
                       help="tap edge file (default $SIGNOFF_DIR/tap_edges.txt)")
     lock.add_argument("--supply", default=folder and os.path.join(folder, "supply.txt"),
                       help="supply current file (default $SIGNOFF_DIR/supply.txt)")
+    lock.add_argument("--divider", default=folder and os.path.join(folder, "divider.txt"),
+                      help="PLLCLK and divider waveform file (default $SIGNOFF_DIR/divider.txt)")
     lock.add_argument("--curve", help="also write the readout transfer curve to this file: trigger time from "
                                       "the TAP0 edge in ps and code, -1 where the bus holds no valid timestamp")
     args = parser.parse_args(argv)
 
-    if not args.edges or not args.supply:
-        parser.error("--edges and --supply are needed when SIGNOFF_DIR is not set")
+    if not args.edges or not args.supply or not args.divider:
+        parser.error("--edges, --supply and --divider are needed when SIGNOFF_DIR is not set")
     try:
-        print(post(args.edges, args.supply, args.curve))
+        print(post(args.edges, args.supply, args.divider, args.curve))
     except (EdgeError, vernier.VernierError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

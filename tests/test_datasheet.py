@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import divider_wave
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "datasheet"
 
@@ -62,10 +64,11 @@ def test_bad_input_fails_with_message(case, message, tmp_path, capsys):
 
 # HAND CHECK AGAINST THE LOCK POST SCRIPT
 
-def test_adjacent_phase_differences_match_lock_post():
+def test_adjacent_phase_differences_match_lock_post(tmp_path):
     folder = CASES / "lock" / "tt"
+    divider = divider_wave.write(tmp_path / "divider.txt")
     printed = subprocess.run([sys.executable, "-m", "pestle.taps", "post", "--edges", str(folder / "tap_edges.txt"),
-                              "--supply", str(folder / "supply.txt")],
+                              "--supply", str(folder / "supply.txt"), "--divider", str(divider)],
                              cwd=ROOT, capture_output=True, text=True, check=True).stdout
     spacing_ps = float(re.search(r"^spacing_error_ps = (\S+)$", printed, re.MULTILINE).group(1))
     phases = phases_of("lock")

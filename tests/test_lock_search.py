@@ -32,6 +32,7 @@ def bench(tmp_path_factory):
                     "-o", str(folder), "-N", "lock_tb.spice", str(BENCH)], cwd=ROOT, check=True, capture_output=True)
     text = (folder / "lock_tb.spice").read_text()
     text = re.sub(r"(?ims)^\.subckt\b.*?^\.ends\b[^\n]*\n", "", text)
+    text = re.sub(r"(?im)^\.include .*/sky130_fd_sc_hd\.spice\n", "", text)
     return re.sub(r"(?im)^\.lib .*\n", "", text)
 
 
@@ -40,7 +41,8 @@ def run_bench(bench, folder, table, process="tt", temperature=27, standin=None, 
     settings = STANDIN | (standin or {})
     ring = ring or (CASES / "ring13_standin.spice").read_text()
     head = [f".param sw_vth0_sky130_fd_pr__nfet_01v8={lock.THRESHOLD_SHIFT[process]}",
-            f".temp {temperature}", *(f".param {name}={value}" for name, value in settings.items()), ring]
+            f".temp {temperature}", *(f".param {name}={value}" for name, value in settings.items()), ring,
+            (CASES / "divider_standin.spice").read_text()]
     title, body = bench.split("\n", 1)
     (folder / "lock_tb.spice").write_text("\n".join([title, *head, body]))
     (folder / "lock_table.spice").write_text(lock.control_table(lock.read_table(table), table.name))
@@ -67,7 +69,10 @@ def test_bench_is_the_netlist_of_the_schematic(bench):
     assert re.search(r"(?m)^xdut VCTRL TAP0 .* TAPB12 PLLCLK VDD GND ring13$", bench.replace("\n+", ""))
     loads = re.findall(r"(?m)^C(\w+) (\w+) GND (\S+)", bench)
     assert sorted((node, value) for _, node, value in loads) == sorted(
-        [(line, "24f") for line in vernier.line_names()] + [("PLLCLK", "1.794f"), ("PLLCLK", "10f")])
+        [(line, "24f") for line in vernier.line_names()] + [("PLLCLK", "10f")])
+    assert re.search(r"(?m)^xdiv PLLCLK DIVD GND GND VDIV VDIV DIVQ sky130_fd_sc_hd__dfxtp_1$", bench)
+    assert re.search(r"(?m)^xdivinv DIVQ GND GND VDIV VDIV DIVD sky130_fd_sc_hd__inv_1$", bench)
+    assert re.search(r"(?m)^VDIV VDIV GND \{vdd\}$", bench)
     assert re.search(r"(?m)^VDD VDD GND \{vdd\}$", bench)
     assert bench.count(".control") == 1 and ".include lock_table.spice" in bench
 
@@ -91,6 +96,10 @@ def test_stalled_low_end_counts_as_zero_and_search_locks(bench, tmp_path, proces
     assert 1 / period == pytest.approx(runs[-1][2], rel=1e-6)
     assert taps.read_supply(tmp_path / "supply.txt") == pytest.approx(1e-3, rel=1e-3)
     assert abs(taps.worst_spacing(taps.spacing_errors(list(edges.values()), period))) < 0.1e-12
+    columns = taps.read_divider(tmp_path / "divider.txt")
+    high, missed = taps.divider_figures(columns["time"], columns["v(vdd)"], columns["v(tap0)"],
+                                        columns["v(pllclk)"], columns["v(divq)"])
+    assert high == pytest.approx(1.8, abs=0.01) and missed == 0
 
 
 @pytest.mark.parametrize("offset", [0.0, 3e-3])

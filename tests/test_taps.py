@@ -1,11 +1,14 @@
+import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import divider_wave
 from pestle import taps
 
 CASES = Path(__file__).parent / "cases" / "study"
@@ -121,8 +124,14 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
 
-def run_post(capsys, edges, supply=POST / "supply.txt", *extra):
-    status = taps.main(["post", "--edges", str(edges), "--supply", str(supply), *extra])
+@pytest.fixture(scope="module")
+def healthy_divider(tmp_path_factory):
+    return divider_wave.write(tmp_path_factory.mktemp("divider") / "divider.txt")
+
+
+def run_post(capsys, edges, supply=POST / "supply.txt", *extra, divider=None):
+    divider = divider or divider_wave.write(Path(tempfile.mkdtemp()) / "divider.txt")
+    status = taps.main(["post", "--edges", str(edges), "--supply", str(supply), "--divider", str(divider), *extra])
     captured = capsys.readouterr()
     return status, figures(captured.out), captured.err
 
@@ -138,12 +147,14 @@ def test_post_against_ngspice(tmp_path):
     found = re.search(r"^meas_spacing_ps = (\S+)", done.stdout, re.MULTILINE)
     assert found, done.stdout
 
+    divider = divider_wave.write(tmp_path / "divider.txt")
     post = subprocess.run(["python3", "-m", "pestle.taps", "post", "--edges", str(tmp_path / "tap_edges.txt"),
-                           "--supply", str(tmp_path / "supply.txt")],
+                           "--supply", str(tmp_path / "supply.txt"), "--divider", str(divider)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert post.returncode == 0, post.stderr
     result = figures(post.stdout)
-    assert sorted(result) == ["dead_zone_ps", "dnl_lsb", "idd_ma", "spacing_error_ps"]
+    assert sorted(result) == ["dead_zone_ps", "dnl_lsb", "idd_ma", "pllclk_high_v", "pllclk_missed_edges",
+                              "spacing_error_ps"]
 
     # TAP4 is 3 ps late, and 26 loads of 24 fF swing 1.8 V at 500 MHz
     assert result["spacing_error_ps"] == pytest.approx(float(found.group(1)), abs=0.01)
@@ -163,6 +174,7 @@ def test_post_example_files(capsys):
 def test_post_reads_files_from_the_run_folder(tmp_path, monkeypatch, capsys):
     shutil.copy(POST / "tap_edges.txt", tmp_path)
     shutil.copy(POST / "supply.txt", tmp_path)
+    divider_wave.write(tmp_path / "divider.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert taps.main(["post"]) == 0
     assert figures(capsys.readouterr().out)["spacing_error_ps"] == pytest.approx(3.0, abs=0.01)
@@ -221,3 +233,106 @@ def test_post_without_files_exits_non_zero(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         taps.main(["post"])
     assert stop.value.code != 0
+
+
+# PLLCLK AND THE DIVIDER
+
+def divider_result(capsys, path):
+    status, result, error = run_post(capsys, POST / "tap_edges.txt", divider=path)
+    return status, result, error
+
+
+def test_healthy_divider(tmp_path, capsys):
+    status, result, _ = divider_result(capsys, divider_wave.write(tmp_path / "d.txt"))
+    assert status == 0
+    assert result["pllclk_high_v"] == pytest.approx(1.8, abs=1e-4)
+    assert result["pllclk_missed_edges"] == 0
+
+
+def test_high_level_just_under_ninety_percent(tmp_path, capsys):
+    status, result, _ = divider_result(capsys, divider_wave.write(tmp_path / "d.txt", highs=[1.619] * 4))
+    assert status == 0
+    assert result["pllclk_high_v"] == pytest.approx(1.619, abs=1e-4)
+
+
+# The windows run from TAP0 falls at 3, 5 and 7 ns, so they judge the clock pulses of periods 1 and 2.
+@pytest.mark.parametrize("highs", [[1.8, 1.70, 1.65, 1.8], [1.8, 1.65, 1.70, 1.8]])
+def test_least_high_level_in_both_orders(tmp_path, capsys, highs):
+    status, result, _ = divider_result(capsys, divider_wave.write(tmp_path / "d.txt", highs=highs))
+    assert status == 0
+    assert result["pllclk_high_v"] == pytest.approx(1.65, abs=1e-4)
+
+
+def test_start_up_periods_are_not_judged(tmp_path, capsys):
+    path = divider_wave.write(tmp_path / "d.txt", highs=[0.5, 1.8, 1.8, 0.5], skipped=(0, 3))
+    status, result, _ = divider_result(capsys, path)
+    assert status == 0
+    assert result == {**result, "pllclk_high_v": pytest.approx(1.8, abs=1e-4), "pllclk_missed_edges": 0}
+
+
+@pytest.mark.parametrize("skipped, missed", [((1,), 1), ((2,), 1), ((1, 2), 2)])
+def test_one_missed_edge_is_counted(tmp_path, capsys, skipped, missed):
+    status, result, _ = divider_result(capsys, divider_wave.write(tmp_path / "d.txt", skipped=skipped))
+    assert status == 0
+    assert result["pllclk_missed_edges"] == missed
+
+
+def test_double_change_counts_as_missed(tmp_path, capsys):
+    status, result, _ = divider_result(capsys, divider_wave.write(tmp_path / "d.txt", doubled=(2,)))
+    assert status == 0
+    assert result["pllclk_missed_edges"] == 1
+
+
+def test_clock_under_half_vdd_still_counts_its_periods(tmp_path, capsys):
+    path = divider_wave.write(tmp_path / "d.txt", highs=[0.8] * 4, skipped=(0, 1, 2, 3))
+    status, result, _ = divider_result(capsys, path)
+    assert status == 0
+    assert result["pllclk_high_v"] == pytest.approx(0.8, abs=1e-4)
+    assert result["pllclk_missed_edges"] == 2
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda path: path.unlink(), "cannot read"),
+    (lambda path: path.write_text(""), "empty"),
+    (lambda path: path.write_bytes(b"\xff\xfe\x00"), "not text"),
+    (lambda path: path.write_text(path.read_text().replace("v(divq)", "v(q)")), "columns"),
+    (lambda path: path.write_text(path.read_text().replace("e-09", "e-O9", 1)), "not a row of numbers"),
+    (lambda path: path.write_text("\n".join(path.read_text().splitlines()[:-1] + ["1e-9 1.8"])), "expected 5"),
+    (lambda path: path.write_text("\n".join(path.read_text().splitlines()[:1])), "fewer than two"),
+])
+def test_bad_divider_file_fails(tmp_path, capsys, change, message):
+    path = divider_wave.write(tmp_path / "d.txt")
+    change(path)
+    status, result, error = divider_result(capsys, path)
+    assert status != 0
+    assert message in error
+    assert result == {}
+
+
+def test_too_few_periods_fail(tmp_path, capsys):
+    status, result, error = divider_result(capsys, divider_wave.write(tmp_path / "d.txt", periods=2))
+    assert status != 0
+    assert "too few" in error and result == {}
+
+
+def test_divider_against_ngspice(tmp_path):
+    """A real dfxtp_1 divide-by-two clocked by ideal pulses of known height."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    cells = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    deck = (POST / "divider.sp").read_text().replace("@LIB@", str(lib)).replace("@CELLS@", str(cells))
+    (tmp_path / "divider.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "divider.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    for name, high, missed in (("full", 1.8, 0), ("weak", 0.5, 2)):
+        columns = taps.read_divider(tmp_path / f"divider_{name}.txt")
+        result = taps.divider_figures(columns["time"], columns["v(vdd)"], columns["v(tap0)"],
+                                      columns["v(pllclk)"], columns["v(divq)"])
+        assert result == (pytest.approx(high, abs=1e-3), missed)

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {Lock bench of ring13. It searches VCTRL for 500 MHz and writes the tap edges and supply current of the locked period} -600 -1000 0 0 0.3 0.3 {}
-T {Every tap line carries 24 fF. PLLCLK carries one dfxtp_1 CLK pin (1.794 fF in the kit's tt 25 C 1.80 V Liberty) and 10 fF of wiring} -600 -970 0 0 0.3 0.3 {}
+T {Every tap line carries 24 fF. PLLCLK clocks a dfxtp_1 divide-by-two on its own supply and carries 10 fF of wiring} -600 -970 0 0 0.3 0.3 {}
 C {blocks/ring13/ring13.sym} 0 -500 0 0 {name=xdut}
 C {devices/lab_pin.sym} -100 -500 0 0 {name=l1 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 100 -780 0 1 {name=l2 sig_type=std_logic lab=TAP0}
@@ -116,9 +116,16 @@ C {devices/lab_pin.sym} 1500 -570 1 1 {name=l80 sig_type=std_logic lab=GND}
 C {devices/capa.sym} 1600 -600 0 0 {name=CTAPB12 m=1 value=24f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1600 -630 3 1 {name=l81 sig_type=std_logic lab=TAPB12}
 C {devices/lab_pin.sym} 1600 -570 1 1 {name=l82 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 400 -400 0 0 {name=CCLK m=1 value=1.794f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 -430 3 1 {name=l83 sig_type=std_logic lab=PLLCLK}
-C {devices/lab_pin.sym} 400 -370 1 1 {name=l84 sig_type=std_logic lab=GND}
+C {sky130_stdcells/dfxtp_1.sym} 800 -400 0 0 {name=xdiv VGND=GND VNB=GND VPB=VDIV VPWR=VDIV prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 710 -410 0 0 {name=l83 sig_type=std_logic lab=PLLCLK}
+C {devices/lab_pin.sym} 710 -390 0 0 {name=l84 sig_type=std_logic lab=DIVD}
+C {devices/lab_pin.sym} 890 -410 0 1 {name=l91 sig_type=std_logic lab=DIVQ}
+C {sky130_stdcells/inv_1.sym} 800 -320 0 1 {name=xdivinv VGND=GND VNB=GND VPB=VDIV VPWR=VDIV prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 840 -320 0 1 {name=l92 sig_type=std_logic lab=DIVQ}
+C {devices/lab_pin.sym} 760 -320 0 0 {name=l93 sig_type=std_logic lab=DIVD}
+C {devices/vsource.sym} -100 -300 0 0 {name=VDIV value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -100 -330 3 1 {name=l94 sig_type=std_logic lab=VDIV}
+C {devices/lab_pin.sym} -100 -270 1 1 {name=l95 sig_type=std_logic lab=GND}
 C {devices/capa.sym} 500 -400 0 0 {name=CWIRE m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 500 -430 3 1 {name=l85 sig_type=std_logic lab=PLLCLK}
 C {devices/lab_pin.sym} 500 -370 1 1 {name=l86 sig_type=std_logic lab=GND}
@@ -132,6 +139,7 @@ C {devices/code.sym} -600 -200 0 0 {name=MODELS
 only_toplevel=true
 format="tcleval(@value )"
 value=".lib $::SKYWATER_MODELS/sky130.lib.spice tt
+.include $::SKYWATER_STDCELLS/sky130_fd_sc_hd.spice
 .param vdd=1.8
 "
 spice_ignore=false
@@ -160,7 +168,7 @@ SLOCK xdut.VBP lock_level lock_gate 0 lock_hold
 .options noinit klu
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12)
 + v(tapb0) v(tapb1) v(tapb2) v(tapb3) v(tapb4) v(tapb5) v(tapb6) v(tapb7) v(tapb8) v(tapb9) v(tapb10) v(tapb11) v(tapb12)
-+ v(xdut.VBP) v(xdut.NA0) v(xdut.NB0) v(vdd) i(vdd)
++ v(xdut.VBP) v(xdut.NA0) v(xdut.NB0) v(vdd) i(vdd) v(pllclk) v(divq)
 
 .control
 * A failed start must end in seconds, so the transient operating point is off.
@@ -358,11 +366,15 @@ while lock_found eq 0 and lock_failed eq 0 and lock_count lt lock_limit
   end
 end
 
-* EDGES AND SUPPLY CURRENT
+* EDGES, SUPPLY CURRENT AND DIVIDER
 * The locked transient is the measuring one. Its last period gives the edges and
-* the last two give the current delivered by VDD.
+* the last two give the current delivered by VDD. The post script reads PLLCLK and
+* the divider output from the whole transient.
 if lock_found eq 1
   meas tran supply avg i(vdd) from=$&rise_before to=$&rise_last
+  set wr_singlescale
+  set wr_vecnames
+  wrdata divider.txt v(vdd) v(tap0) v(pllclk) v(divq)
   let window = rise_previous - (rise_last - rise_previous) / 52
   foreach line tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12
     meas tran edge_$line when v($line)=$&lock_mid rise=1 td=$&window

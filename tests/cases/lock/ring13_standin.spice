@@ -14,7 +14,7 @@ Rphase phase VSS 1e15
 * LOADS OF THE PORTS AND INNER NETS
 RNA0 NA0 VSS 1k
 RNB0 NB0 VSS 1k
-RCLK PLLCLK VSS 1k
+BCLK PLLCLK VSS V = v(VDD,VSS) - v(TAP0,VSS)
 Rload VDD VSS 1.8k
 * START THAT FAILS ABOVE standin_fail_above
 Bfail fail VSS V = (v(VCTRL,VSS) > standin_fail_above) * (1 + v(fail) * v(fail))
