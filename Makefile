@@ -3,9 +3,9 @@ XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 XSCHEM_BENCH := xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory'
 
-SCHEMATICS := csinv delay_cell bias_branch delay_dummy ring13
+SCHEMATICS := csinv delay_cell bias_branch delay_dummy clock_dummy ring13
 BENCHES := lock_tb
-CELL_LAYOUTS := csinv delay_cell bias_branch delay_dummy
+CELL_LAYOUTS := csinv delay_cell bias_branch delay_dummy clock_dummy
 LAYOUTS := $(CELL_LAYOUTS) ring13
 CONFIGS := ring13
 

@@ -13,10 +13,12 @@ CSINV_DEVICES = ("MPS", "MPW", "MNW", "MNS")
 DELAY_DEVICES = CSINV_DEVICES + ("MPX", "MNX", "MPT", "MNT", "MPC", "MNC")
 
 BIAS_DEVICES = ("MPB", "MNB", "MPD", "MND")
+CLOCK_DEVICES = ("MPK1", "MNK1", "MPK2", "MNK2")
 
 CSINV_PORTS = ("IN", "OUT", "VCTRL", "VBP", "VDD", "VSS")
 BIAS_PORTS = ("VCTRL", "VBP", "VDD", "VSS")
 DELAY_PORTS = ("INA", "INB", "OUTA", "OUTB", "TAPA", "TAPB", "CKA", "CKB", "VCTRL", "VBP", "VDD", "VSS")
+CLOCK_PORTS = ("IN", "OUT", "VCTRL", "VBP", "VDD", "VSS")
 
 # DIMENSIONS IN NM
 EDGE = 200              # device diffusion to the left and right cell edges
@@ -121,7 +123,7 @@ def check_sizes(sizes, names):
     missing = [name for name in names if name not in sizes]
     if missing:
         raise SizeError(f"size table lacks {', '.join(missing)}")
-    known = set(DELAY_DEVICES + BIAS_DEVICES)
+    known = set(DELAY_DEVICES + BIAS_DEVICES + CLOCK_DEVICES)
     extra = sorted(set(sizes) - known)
     if extra:
         raise SizeError(f"size table has unknown devices {', '.join(extra)}; known: {', '.join(sorted(known))}")
@@ -882,13 +884,8 @@ DUMMY_PORTS = ("VCTRL", "VBP", "VDD", "VSS")
 DUMMY_COLUMNS = (("W", "A"), ("C", "B"))
 
 
-def delay_dummy(layout, sizes, name="delay_dummy", build_dir="build/devices"):
-    """Row-end filler with the delay cell's outline, rails, wells and bias tracks.
-
-    Only the two outer columns are drawn, as shorted devices, because those are what
-    an active cell sees across its edge. The source bands keep their wells and taps
-    but no devices, which keeps the filler's instance count low.
-    """
+def _filler(layout, sizes, name, build_dir):
+    """The delay cell's outline, rails, wells and bias tracks, with shorted devices in its two outer columns."""
     sizes = check_sizes(sizes, DELAY_DEVICES)
     fp = {device: load(layout, device, sizes[device], build_dir) for device in DELAY_DEVICES if device[2] != "S"}
     fp["MPS"] = load(layout, "MPS", sizes["MPS"], build_dir, contacts="top")
@@ -909,6 +906,77 @@ def delay_dummy(layout, sizes, name="delay_dummy", build_dir="build/devices"):
 
     for net in ("VCTRL", "VBP"):
         builder.pin(net, "met2", builder.track(net, 0, builder.width))
+    return builder, placed
+
+
+def delay_dummy(layout, sizes, name="delay_dummy", build_dir="build/devices"):
+    """Row-end filler with the delay cell's outline, rails, wells and bias tracks.
+
+    Only the two outer columns are drawn, as shorted devices, because those are what
+    an active cell sees across its edge. The source bands keep their wells and taps
+    but no devices, which keeps the filler's instance count low.
+    """
+    builder, _ = _filler(layout, sizes, name, build_dir)
+    return builder.cell, builder.pins
+
+
+def clock_dummy(layout, sizes, name="clock_dummy", build_dir="build/devices"):
+    """Row-end filler that also holds the two-inverter driver of PLLCLK.
+
+    The driver takes the clock inverter's output of the neighbouring stage on IN
+    and drives the PLLCLK route from OUT, so the tap line of that stage keeps the
+    same load as every other. Its two columns stand against the filler's inner
+    outer column, the output stage on the left. IN and OUT are met3 pads for
+    routes from the block above: IN at the B track height, and OUT on the n drain
+    of the output stage, low enough that the shields round the PLLCLK route keep
+    clear of the route that feeds IN.
+    """
+    sizes = check_sizes(sizes, DELAY_DEVICES + CLOCK_DEVICES)
+    builder, placed = _filler(layout, sizes, name, build_dir)
+    first = (load(layout, "MPK1", sizes["MPK1"], build_dir), load(layout, "MNK1", sizes["MNK1"], build_dir))
+    second = (load(layout, "MPK2", sizes["MPK2"], build_dir), load(layout, "MNK2", sizes["MNK2"], build_dir))
+
+    # COLUMNS
+    right = min(fp.diff.left for fp in placed["C", "B"]) - GAP
+    columns = []
+    for upper, lower in (first, second):
+        shift = _snap(upper.drains[0].center().x - lower.drains[0].center().x + tech.GRID_NM // 2)
+        x = _snap(right - max(upper.diff.right, lower.diff.right + shift))
+        columns.append((builder._put(upper, x, True), builder._put(lower, x + shift, True)))
+        right = min(columns[-1][0].diff.left, columns[-1][1].diff.left) - GAP
+    (mpk1, mnk1), (mpk2, mnk2) = columns
+    if min(mpk2.diff.left, mnk2.diff.left) < max(fp.diff.right for fp in placed["W", "A"]) + GAP:
+        raise LayoutError("the clock driver's columns do not fit between the filler's outer columns")
+
+    # FIRST STAGE
+    x_gate, x_drain = builder.inverter(mpk1, mnk1)
+    x_in = x_gate - LANDING
+    y_in = builder.tracks["B"]
+    builder.hline("li1", x_in, x_gate, y_in, GATE_WIRE)
+    builder.stack(x_in, y_in, "li1", "met2", long_axis="x")
+    pad = kdb.Box(x_in - PIN_PAD // 2, y_in - PIN_PAD // 2, x_in + PIN_PAD // 2, y_in + PIN_PAD // 2)
+    wiring.via_stack(builder.cell, _um(x_in), _um(y_in), "met2", "met3", width=_um(PIN_PAD), height=_um(PIN_PAD))
+    builder.pin("IN", "met3", pad)
+
+    # SECOND STAGE
+    # The stub leaves the first drain line on met1, drops to li1 in the gap between
+    # the columns and lands on the gate line of the second stage's right finger.
+    # A contact on that gate line itself would meet the drain line beside it.
+    for fp in (mpk2, mnk2):
+        for stripe in fp.sources:
+            builder.to_rail(fp, stripe)
+        builder.join_drains(fp)
+    x_gate = max(mpk2.gates[-1], mnk2.gates[-1])
+    if not all(fp.pads[0].left <= x_gate <= fp.pads[0].right for fp in (mpk2, mnk2)):
+        raise LayoutError("the clock driver's output stage has no common x for its gate line")
+    builder.gate_line(mpk2, mnk2, x_gate)
+    y_stub = builder.tracks["MID"]
+    x_contact = _snap(min(mpk1.diff.left, mnk1.diff.left) - GAP // 2)
+    drawn = builder.stack(x_contact, y_stub, "li1", "met1")
+    builder.hline("met1", drawn["met1"].left, x_drain, y_stub, drawn["met1"].width())
+    builder.hline("li1", x_gate, x_contact, y_stub, GATE_WIRE)
+    builder.drain_line(mpk2, mnk2)
+    builder.tap_pin("OUT", mnk2)
     return builder.cell, builder.pins
 
 

@@ -63,7 +63,7 @@ BUS_CLEARANCE = 1000    # VDD bus below the landings it serves
 GUARD_SPACE = 400       # core to the guard ring's box
 GUARD_WIDTH = 340
 GUARD_OUTSIDE = 2 * tech.IMPLANT_ENCLOSURE + GUARD_WIDTH   # box edge to the ring's outer psdm edge
-CELL_NAMES = ("delay_cell", "delay_dummy", "bias_branch")
+CELL_NAMES = ("delay_cell", "delay_dummy", "clock_dummy", "bias_branch")
 
 
 def _um(nm):
@@ -264,13 +264,15 @@ class _Tiler:
 
         self.stage, self.stage_pins = delay.delay_cell(layout, sizes, build_dir=build_dir)
         self.dummy, self.dummy_pins = delay.delay_dummy(layout, sizes, build_dir=build_dir)
+        self.clock_dummy, self.clock_dummy_pins = delay.clock_dummy(layout, sizes, build_dir=build_dir)
         self.bias, self.bias_pins = delay.bias_branch(layout, sizes, build_dir=build_dir)
         self.cell = layout.create_cell(name)
         self.notes = []
 
         box = self.stage.bbox()
-        if self.dummy.bbox() != box:
-            raise RingError(f"delay_dummy is {self.dummy.bbox()}, not the delay cell's outline {box}")
+        for filler in (self.dummy, self.clock_dummy):
+            if filler.bbox() != box:
+                raise RingError(f"{filler.name} is {filler.bbox()}, not the delay cell's outline {box}")
         self.width, self.height = box.width(), box.height()
         self.pitch = self.width + self.cell_gap
         if self.pitch % (2 * tech.GRID_NM):
@@ -306,7 +308,11 @@ class _Tiler:
         last_top = self.top_count + 1
         for slot in range(last_top + 1):
             trans = self.top_trans(slot)
-            if slot in (0, last_top):
+            if slot == 0:
+                # The PLLCLK driver sits beside stage 0, whose clock inverter feeds it.
+                _place(self.cell, self.clock_dummy, trans)
+                self.clock_driver = _transformed(self.clock_dummy_pins, trans)
+            elif slot == last_top:
                 _place(self.cell, self.dummy, trans)
             else:
                 stage = self.top_stages[slot - 1]
@@ -501,10 +507,15 @@ class _Tiler:
                     column = centre.x
                 routes.append(TapRoute(f"{prefix}{stage}", (centre.x, centre.y), column, top=top))
 
-        first = self.top_stages[0]
-        clock = self.placed[first][1]["CKA"][1].center()
-        tap0 = next(route for route in routes if route.name == f"TAP{first}")
-        self.clock = TapRoute("PLLCLK", (clock.x, clock.y), tap0.column + TAP_PITCH, top=True)
+        # PLLCLK leaves its driver straight down. The driver's input is fed from the clock
+        # inverter of the first stage, straight up across that cell's ring channel and then
+        # along its VDD rail to the filler, so it runs lengthwise beside no ring node or tap route.
+        source = self.placed[self.top_stages[0]][1]["CKA"][1].center()
+        driver_in = self.clock_driver["IN"][1].center()
+        out = self.clock_driver["OUT"][1].center()
+        level = self.stage_pins["VDD"][1].center().y
+        self.clock = TapRoute("PLLCLK", (out.x, out.y), out.x, top=True)
+        self.clock_feed = [(source.x, source.y), (source.x, level), (driver_in.x, level), (driver_in.x, driver_in.y)]
         self.taps = routes
         return routes
 
@@ -512,17 +523,12 @@ class _Tiler:
         """Points of every route down to the meander band, padding each to one length."""
         pad_y = self.stage_pins["TAPA"][1].center().y
         drop = pad_y - TAP_DROP
-        clock_level = -self.row_gap // 2
-        shielded = TAP_WIDTH // 2 + 2 * TAP_CLEAR + SHIELD
-        if clock_level + TAP_PITCH > drop or clock_level - shielded - TAP_LANDING // 2 < -self.row_gap - pad_y:
-            raise RingError("the clock route's run across the row gap does not fit between the tap routes")
-
         for route in self.taps:
             x, y = route.pad
             route.points = [(x, y), (x, drop), (route.column, drop), (route.column, band_top)] if route.top \
                 else [(x, y), (x, band_top)]
         x, y = self.clock.pad
-        self.clock.points = [(x, y), (x, clock_level), (self.clock.column, clock_level), (self.clock.column, band_top)]
+        self.clock.points = [(x, y), (x, band_top)]
 
         longest = max(route.length for route in self.taps)
         for route in self.taps:
@@ -546,6 +552,11 @@ class _Tiler:
         self.tap_length = lengths.pop()
 
     def draw_taps(self, bottom):
+        """Every tap route and PLLCLK, then the feed of the PLLCLK driver; returns the routes' and the feed's met4.
+
+        The feed gets no shields of its own. Lengthwise it runs only along the VDD
+        rail, and shields there would reach no VSS bus.
+        """
         for route in self.taps + [self.clock]:
             x, y = route.pad
             _via(self.cell, x, y, "met3", "met4", TAP_LANDING, TAP_LANDING)
@@ -554,11 +565,19 @@ class _Tiler:
             pin = kdb.Box(end - TAP_WIDTH // 2, bottom, end + TAP_WIDTH // 2, bottom + PIN_LENGTH)
             wiring.pin(self.cell, "met4", pin, route.name)
             self.pins[route.name] = ("met4", pin)
-        return kdb.Region(self.cell.shapes(_layer(self.cell, "met4"))).merged()
+        signal = kdb.Region(self.cell.shapes(_layer(self.cell, "met4"))).merged()
 
-    def draw_shields(self, signal, outline, buses):
-        """VSS met4 beside every tap and clock route, dropped onto the met3 VSS buses."""
+        for x, y in (self.clock_feed[0], self.clock_feed[-1]):
+            _via(self.cell, x, y, "met3", "met4", TAP_LANDING, TAP_LANDING)
+        _wire(self.cell, "met4", self.clock_feed, TAP_WIDTH)
+        feed = kdb.Region(self.cell.shapes(_layer(self.cell, "met4"))).merged() - signal
+        return signal, feed
+
+    def draw_shields(self, signal, outline, buses, clear=None):
+        """VSS met4 beside every tap and clock route, dropped onto the met3 VSS buses, and kept off clear."""
         near = signal.sized(TAP_CLEAR, TAP_CLEAR, 4)
+        if clear is not None:
+            near += clear.sized(TAP_CLEAR, TAP_CLEAR, 4)
         shields = signal.sized(TAP_CLEAR + SHIELD, TAP_CLEAR + SHIELD, 4) - near
         half = tech.METAL_RULES["met4"].spacing // 2
         shields = shields.sized(half, half, 4).sized(-half, -half, 4) - near
@@ -845,8 +864,8 @@ class _Tiler:
 
         buses = self.supplies(guard_box)
         buses += self.underlay(band_top, rows_needed)
-        signal = self.draw_taps(bottom)
-        self.draw_shields(signal, guard_box.enlarged(GUARD_OUTSIDE, GUARD_OUTSIDE), buses)
+        signal, feed = self.draw_taps(bottom)
+        self.draw_shields(signal, guard_box.enlarged(GUARD_OUTSIDE, GUARD_OUTSIDE), buses, clear=feed)
         self.power_grid()
         self.guard(guard_box)
 

@@ -17,6 +17,7 @@ DRAW = {
     "delay_cell": (delay.delay_cell, delay.DELAY_DEVICES),
     "bias_branch": (delay.bias_branch, delay.BIAS_DEVICES),
     "delay_dummy": (delay.delay_dummy, delay.DELAY_DEVICES),
+    "clock_dummy": (delay.clock_dummy, delay.DELAY_DEVICES + delay.CLOCK_DEVICES),
 }
 ROW_LINES = ("VDD", "VSS", "VCTRL", "VBP")
 RING_TRACK_CEILING_NM = 4000
@@ -128,6 +129,7 @@ def test_delay_cell_ports_match_the_configuration():
     assert set(delay.DELAY_PORTS) == schematic_ports("delay_cell")
     assert set(delay.CSINV_PORTS) == schematic_ports("csinv")
     assert set(delay.BIAS_PORTS) == schematic_ports("bias_branch")
+    assert set(delay.CLOCK_PORTS) == schematic_ports("clock_dummy")
 
 
 # GRID AND OUTLINE
@@ -332,3 +334,42 @@ def test_dummy_draws_few_devices(committed):
     dummy, _ = committed["delay_dummy"]
     devices = [instance for instance in dummy.each_inst()]
     assert 0 < len(devices) <= 4
+
+
+# PLLCLK DRIVER
+
+def test_clock_filler_shares_the_delay_cell_outline_and_rails(committed):
+    cell, pins = committed["delay_cell"]
+    filler, filler_pins = committed["clock_dummy"]
+    assert filler.bbox() == cell.bbox()
+    for net in ROW_LINES:
+        assert filler_pins[net] == pins[net], f"{net} differs between the clock filler and the delay cell"
+
+
+def test_clock_filler_keeps_the_dummy_outer_columns(committed):
+    dummy, _ = committed["delay_dummy"]
+    filler, _ = committed["clock_dummy"]
+    placed = {(inst.cell.name, inst.trans.disp.x, inst.trans.disp.y) for inst in filler.each_inst()}
+    assert {(inst.cell.name, inst.trans.disp.x, inst.trans.disp.y) for inst in dummy.each_inst()} <= placed
+    assert len(placed) == len(list(dummy.each_inst())) + 4
+
+
+def test_clock_driver_pads_lie_in_the_small_bands_right_of_the_power_straps(committed):
+    # The block's met4 power straps cover the first 4.9 um of the filler, so both
+    # pads must leave room for a met4 landing and its spacing beyond them.
+    filler, pins = committed["clock_dummy"]
+    for name in ("IN", "OUT"):
+        layer, box = pins[name]
+        assert layer == "met3"
+        assert box.left >= 4900 + tech.METAL_RULES["met4"].spacing, name
+        assert box.top < filler.bbox().height() // 4, name
+    assert pins["OUT"][1].top < pins["IN"][1].bottom
+
+
+def test_clock_driver_that_does_not_fit_is_refused(device_dir):
+    sizes = dict(CELLS.SIZES)
+    sizes["MPK2"] = (24.0, 0.15, 12)
+    layout = CELLS.new_layout()
+    with pytest.raises(delay.LayoutError, match="do not fit"):
+        delay.clock_dummy(layout, sizes, build_dir=str(device_dir))
+    layout._destroy()

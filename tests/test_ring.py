@@ -209,6 +209,49 @@ def test_tap_and_clock_pins_on_the_bottom_edge(drawn):
         assert layer == "met4" and box.bottom == bottom, name
 
 
+def test_pllclk_runs_straight_down_left_of_every_tap_route(drawn):
+    result, _, _ = drawn
+    routes = {route.name: route for route in result.taps}
+    column = {x for x, _ in routes.pop("PLLCLK").points}
+    assert len(column) == 1
+    nearest = min(x for route in routes.values() for x, _ in route.points)
+    assert nearest - column.pop() >= ring.TAP_PITCH
+
+
+def feed_of(layout, cell):
+    """met4 of the PLLCLK driver's feed, and where it must start and end."""
+    top_row = [inst for inst in cell.each_inst() if inst.cell.name == "delay_cell" and inst.trans.rot == 0]
+    first = min(top_row, key=lambda inst: inst.trans.disp.x)
+    filler = next(inst for inst in cell.each_inst() if inst.cell.name == "clock_dummy")
+    pad = texts(layout, first.cell, "met3")["CKA"][0]
+    pin = texts(layout, filler.cell, "met3")["IN"][0]
+    start = first.trans * kdb.Point(pad.x, pad.y)
+    end = filler.trans * kdb.Point(pin.x, pin.y)
+    metal = layout_check.flat(layout, cell, "met4", own=True)
+    return metal.interacting(kdb.Region(kdb.Box(start, start).enlarged(1, 1))), start, end, first
+
+
+def test_pllclk_driver_is_fed_from_the_clock_inverter_of_stage_0(drawn):
+    _, layout, cell = drawn
+    feed, _, end, _ = feed_of(layout, cell)
+    assert feed.count() == 1
+    assert not feed.interacting(kdb.Region(kdb.Box(end, end).enlarged(1, 1))).is_empty()
+    labels = texts(layout, cell, "met4")
+    for name in TAPS + ["PLLCLK"]:
+        point = labels[name][0]
+        assert feed.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
+
+
+def test_pllclk_feed_runs_lengthwise_only_over_the_vdd_rail(drawn):
+    _, layout, cell = drawn
+    feed, _, _, first = feed_of(layout, cell)
+    label = texts(layout, first.cell, "met1")["VDD"][0]
+    rail = (first.trans * kdb.Point(label.x, label.y)).y
+    runs = [polygon.bbox() for polygon in feed.decompose_trapezoids_to_region().each()
+            if polygon.bbox().width() > 2 * ring.TAP_WIDTH]
+    assert runs and all(abs(box.center().y - rail) <= ring.TAP_WIDTH for box in runs)
+
+
 def test_ports_are_the_configured_ones(drawn):
     result, layout, cell = drawn
     ports = next(entry["ports"] for entry in CONFIG["cell"] if entry["name"] == "ring13").split()

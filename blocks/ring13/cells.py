@@ -12,7 +12,7 @@ import klayout.db as kdb
 from pestle import delay, magic, tech
 
 # DEVICE SIZES
-# W (total), L in um and finger count, exactly as in csinv.sch, delay_cell.sch and bias_branch.sch
+# W (total), L in um and finger count, exactly as in csinv.sch, delay_cell.sch, clock_dummy.sch and bias_branch.sch
 SIZES = {
     "MPS": (60.0, 0.15, 5),    # stage sources
     "MNS": (40.0, 0.2, 4),
@@ -24,6 +24,10 @@ SIZES = {
     "MNT": (0.42, 0.15, 1),
     "MPC": (0.42, 0.15, 1),  # clock inverters
     "MNC": (0.42, 0.15, 1),
+    "MPK1": (1.26, 0.15, 1),  # PLLCLK driver, input stage
+    "MNK1": (0.64, 0.15, 1),
+    "MPK2": (4.0, 0.15, 2),   # PLLCLK driver, output stage
+    "MNK2": (2.0, 0.15, 2),
     "MPB": (7.5, 0.15, 2),    # bias branch, 1/8 of MPS and MNS
     "MNB": (5.0, 0.2, 2),
     "MPD": (8.0, 4.0, 4),    # decoupling of VBP and VCTRL
@@ -35,6 +39,7 @@ CELLS = (
     ("delay_cell", delay.delay_cell, delay.DELAY_DEVICES),
     ("bias_branch", delay.bias_branch, delay.BIAS_DEVICES),
     ("delay_dummy", delay.delay_dummy, delay.DELAY_DEVICES),
+    ("clock_dummy", delay.clock_dummy, delay.DELAY_DEVICES + delay.CLOCK_DEVICES),
 )
 
 

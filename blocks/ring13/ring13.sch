@@ -50,8 +50,8 @@ N 380 -610 410 -610 {lab=TAP0}
 C {devices/lab_pin.sym} 410 -610 0 1 {name=l5 lab=TAP0}
 N 380 -590 410 -590 {lab=TAPB0}
 C {devices/lab_pin.sym} 410 -590 0 1 {name=l6 lab=TAPB0}
-N 380 -570 410 -570 {lab=PLLCLK}
-C {devices/lab_pin.sym} 410 -570 0 1 {name=l7 lab=PLLCLK}
+N 380 -570 410 -570 {lab=CKA0}
+C {devices/lab_pin.sym} 410 -570 0 1 {name=l7 lab=CKA0}
 N 380 -550 410 -550 {lab=CKB0}
 C {devices/lab_pin.sym} 410 -550 0 1 {name=l8 lab=CKB0}
 N 260 -510 260 -480 {lab=VCTRL}
@@ -362,7 +362,11 @@ N 720 -110 720 -80 {lab=VDD}
 C {devices/lab_pin.sym} 720 -80 1 1 {name=l155 lab=VDD}
 N 750 -110 750 -80 {lab=VSS}
 C {devices/lab_pin.sym} 750 -80 1 1 {name=l156 lab=VSS}
-C {blocks/ring13/delay_dummy.sym} -100 -600 0 0 {name=XDT0}
+C {blocks/ring13/clock_dummy.sym} -100 -600 0 0 {name=XDT0}
+N -140 -640 -140 -670 {lab=CKA0}
+C {devices/lab_pin.sym} -140 -670 3 0 {name=l177 lab=CKA0}
+N -60 -640 -60 -670 {lab=PLLCLK}
+C {devices/lab_pin.sym} -60 -670 3 0 {name=l178 lab=PLLCLK}
 N -180 -600 -210 -600 {lab=VCTRL}
 C {devices/lab_pin.sym} -210 -600 0 0 {name=l157 lab=VCTRL}
 N -20 -600 10 -600 {lab=VBP}
