@@ -191,6 +191,27 @@ def read_divider(path):
     return {name: table[:, k] for k, name in enumerate(DIVIDER_COLUMNS)}
 
 
+def high_level(time, pllclk, level, start, stop):
+    """PLLCLK's high level in one period: its least value over the middle half of its time above level.
+
+    The middle half leaves out the kicks that the driver's own switching puts on
+    both ends of the high phase. A clock that does not rise through level and
+    fall back within the period has no high phase, and its peak is its level.
+    """
+    time = np.asarray(time, dtype=float)
+    pllclk = np.asarray(pllclk, dtype=float)
+    rises = [t for t in crossings(time, pllclk, level, rising=True) if start <= t < stop]
+    falls = [t for t in crossings(time, pllclk, level, rising=False) if rises and rises[0] < t < stop]
+    inside = (time >= start) & (time < stop)
+    if not rises or not falls:
+        return float(np.max(pllclk[inside]))
+    quarter = (falls[0] - rises[0]) / 4
+    low, high = rises[0] + quarter, falls[0] - quarter
+    middle = (time > low) & (time < high)
+    ends = np.interp([low, high], time, pllclk)
+    return float(min(np.min(pllclk[middle], initial=np.inf), *ends))
+
+
 def divider_figures(time, vdd, tap0, pllclk, q, windows=DIVIDER_WINDOWS):
     """Least high level of PLLCLK and the count of missed divider edges over the last periods.
 
@@ -212,8 +233,7 @@ def divider_figures(time, vdd, tap0, pllclk, q, windows=DIVIDER_WINDOWS):
     bounds = falls[-windows - 1:]
     highs, missed = [], 0
     for start, stop in zip(bounds, bounds[1:]):
-        inside = (time >= start) & (time < stop)
-        highs.append(float(np.max(np.asarray(pllclk, dtype=float)[inside])))
+        highs.append(high_level(time, pllclk, level, start, stop))
         if np.count_nonzero((changes >= start) & (changes < stop)) != 1:
             missed += 1
     return min(highs), missed
@@ -260,8 +280,9 @@ def main(argv=None):
                     "origin. A meas result keeps seven digits, so edges measured from the start of their period "
                     "(trig at=...) resolve 1 fs where absolute times of 20 ns resolve only 10 fs. The divider file "
                     "is wrdata's table of time, v(vdd), v(tap0), v(pllclk) and v(divq) over the locked transient "
-                    "(wr_singlescale, wr_vecnames), from which pllclk_high_v and pllclk_missed_edges are taken over "
-                    "the last two periods between falling edges of TAP0. Without --edges, --supply and --divider the "
+                    "(wr_singlescale, wr_vecnames), from which pllclk_high_v (the least value of PLLCLK over the "
+                    "middle half of its time above VDD/2) and pllclk_missed_edges are taken over the last two periods "
+                    "between falling edges of TAP0. Without --edges, --supply and --divider the "
                     "files are tap_edges.txt, supply.txt and divider.txt in $SIGNOFF_DIR.",
     )
     lock.add_argument("--edges", default=folder and os.path.join(folder, "tap_edges.txt"),

@@ -15,11 +15,12 @@ def _trapezoid(time, rises, falls, low, high):
     return np.interp(time, t, v)
 
 
-def write(path, period=2e-9, periods=4, vdd=1.8, highs=None, skipped=(), doubled=(), delay=300e-12,
+def write(path, period=2e-9, periods=4, vdd=1.8, highs=None, skipped=(), doubled=(), delay=300e-12, kick=0.0,
           header="time v(vdd) v(tap0) v(pllclk) v(divq)"):
     """TAP0 rises at k T and falls at k T + T/2, PLLCLK rises 50 ps after each fall to
-    highs[k] (vdd by default), and Q changes state delay after each PLLCLK rise, but
-    for the periods in skipped, and twice in the periods in doubled."""
+    highs[k] (vdd by default) and carries a kick of that height just before it falls,
+    and Q changes state delay after each PLLCLK rise, but for the periods in skipped,
+    and twice in the periods in doubled."""
     time = np.arange(0.0, periods * period + STEP / 2, STEP)
     starts = [k * period for k in range(periods)]
     tap0 = _trapezoid(time, starts, [s + period / 2 for s in starts], 0.0, vdd)
@@ -28,7 +29,10 @@ def write(path, period=2e-9, periods=4, vdd=1.8, highs=None, skipped=(), doubled
     pllclk = np.zeros_like(time)
     for k, start in enumerate(starts):
         rise = start + period / 2 + 50e-12
-        pllclk = np.maximum(pllclk, _trapezoid(time, [rise], [rise + period / 2 - 100e-12], 0.0, highs[k]))
+        fall = rise + period / 2 - 100e-12
+        pllclk = np.maximum(pllclk, _trapezoid(time, [rise], [fall], 0.0, highs[k]))
+        if kick:
+            pllclk = pllclk + _trapezoid(time, [fall - 60e-12], [fall - 40e-12], 0.0, kick)
 
     changes = []
     for k, start in enumerate(starts):

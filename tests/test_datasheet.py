@@ -74,3 +74,71 @@ def test_adjacent_phase_differences_match_lock_post(tmp_path):
     phases = phases_of("lock")
     assert phases.in_order
     assert np.max(np.abs(phases.adjacent)) * 1e12 == pytest.approx(spacing_ps, abs=6e-5)
+
+
+# TAP0 AGAINST THE PLLCLK LOAD
+
+@pytest.mark.parametrize("moved_ps", [0.7, -0.7])
+def test_tap0_offset_is_tap0_against_the_rest(moved_ps):
+    # Moving TAP0 alone by d leaves every other error at -d from it, so the offset is d.
+    edges, period = datasheet.read_lock_run(CASES / "ideal" / "tt")
+    edges["TAP0"] += moved_ps * 1e-12
+    assert datasheet.tap0_offset(datasheet.phase_errors(edges, period)) * 1e12 == pytest.approx(moved_ps, abs=1e-6)
+
+
+def test_tap0_offset_ignores_a_common_shift():
+    edges, period = datasheet.read_lock_run(CASES / "ideal" / "tt")
+    edges = {name: time + 3e-12 for name, time in edges.items()}
+    assert abs(datasheet.tap0_offset(datasheet.phase_errors(edges, period))) < 1e-18
+
+
+def test_tap0_offset_needs_tap0_first():
+    edges, period = datasheet.read_lock_run(CASES / "ideal" / "tt")
+    edges["TAP0"] += 100e-12
+    with pytest.raises(datasheet.DatasheetError, match="not TAP0"):
+        datasheet.tap0_offset(datasheet.phase_errors(edges, period))
+
+
+def test_pllclk_load_decks(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lib = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    lib.parent.mkdir(parents=True)
+    lib.write_text("* stand-in\n")
+    corner = datasheet.Corner("tt", "tt", 1.8, 27.0)
+    unloaded = datasheet.deck(datasheet.Transient("a", corner, 0.85, pllclk=0.0), "ring13.spice", "0" * 64)
+    stated = datasheet.deck(datasheet.Transient("b", corner, 0.85), "ring13.spice", "0" * 64)
+    assert "PLLCLK 0" not in unloaded
+    assert re.search(r"(?m)^CPLLCLK PLLCLK 0 11\.794f$", stated)
+    assert "v(pllclk)" in stated
+
+
+NETLIST = """* stand-in of the extracted ring13
+X1 cka0__a_1t0 TAP0__l1 VDD__l2 VDD__l3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X2 xdt0_ckn__a_1t0 cka0 VDD__l2 VDD__l3 sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+X3 xdt0_ckn__a_1t1 cka0__a_1t2 VSS__l4 VSS__l5 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+X4 cka1__a_2t0 TAP1__l1 VDD__l2 VDD__l3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Rw1 cka0__a_1n0 cka0 40.0
+Cw1 VSS cka0__a_1n0 3e-15
+Cw2 cka0__a_1n1 TAP0__l1 1e-15
+""" + "".join(f"Cw{10 + stage} VSS cka{stage}__a_9n0 1e-15\n" for stage in range(1, 13))
+
+
+def test_open_clock_inverter_scales_its_net_to_the_others():
+    # CKA of stage 0 carries 3 + 1 fF, each other CKA net 1 fF, so every capacitor on it is scaled by 1/4.
+    assert datasheet.wiring_ff(NETLIST, "cka0") == pytest.approx(4.0)
+    opened, scale, count = datasheet.open_clock_inverter(NETLIST)
+    assert scale == pytest.approx(0.25) and count == 2
+    assert datasheet.wiring_ff(opened, "cka0") == pytest.approx(1.0)
+    assert datasheet.wiring_ff(opened, "cka1") == pytest.approx(1.0)
+    assert "X2 xdt0_ckn__a_1t0 VSS VDD__l2" in opened and "X3 xdt0_ckn__a_1t1 VSS VSS__l4" in opened
+    assert "X1 cka0__a_1t0 TAP0__l1" in opened and "Rw1 cka0__a_1n0 cka0 40.0" in opened
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("cka0", "ckz0"), "no wiring"),
+    (lambda text: text.replace("X3 xdt0_ckn__a_1t1 cka0__a_1t2", "X3 xdt0_ckn__a_1t1 VSS"), "1 gates"),
+    (lambda text: text.replace("3e-15", "3f"), "not a number"),
+])
+def test_open_clock_inverter_refuses_a_netlist_it_cannot_read(change, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.open_clock_inverter(change(NETLIST))

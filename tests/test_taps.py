@@ -263,6 +263,22 @@ def test_least_high_level_in_both_orders(tmp_path, capsys, highs):
     assert result["pllclk_high_v"] == pytest.approx(1.65, abs=1e-4)
 
 
+@pytest.mark.parametrize("kick", [0.08, -0.3])
+def test_kicks_at_the_ends_of_the_high_phase_are_left_out(tmp_path, capsys, kick):
+    status, result, _ = divider_result(capsys, divider_wave.write(tmp_path / "d.txt", kick=kick))
+    assert status == 0
+    assert result["pllclk_high_v"] == pytest.approx(1.8, abs=1e-4)
+
+
+def test_sagging_high_phase_reads_its_least_middle_value(tmp_path):
+    time = np.arange(0.0, 2e-9, 1e-12)
+    pllclk = np.interp(time, [0, 0.2e-9, 0.3e-9, 1.7e-9, 1.8e-9, 2e-9], [0, 0, 1.8, 1.3, 0, 0])
+    # above 0.9 V from 0.25 ns to 1.7 ns + 0.1 ns * 0.4 / 1.3, and the middle half ends a quarter before that
+    fall = 1.7e-9 + 0.1e-9 * 0.4 / 1.3
+    expected = np.interp(fall - (fall - 0.25e-9) / 4, [0.3e-9, 1.7e-9], [1.8, 1.3])
+    assert taps.high_level(time, pllclk, 0.9, 0.0, 2e-9) == pytest.approx(expected, abs=0.005)
+
+
 def test_start_up_periods_are_not_judged(tmp_path, capsys):
     path = divider_wave.write(tmp_path / "d.txt", highs=[0.5, 1.8, 1.8, 0.5], skipped=(0, 3))
     status, result, _ = divider_result(capsys, path)

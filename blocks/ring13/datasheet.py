@@ -183,6 +183,7 @@ class Transient:
     corner: Corner
     vctrl: float
     loads: tuple = ()           # (line, F) pairs that differ from TAP_LOAD
+    pllclk: float = PLLCLK_LOAD
 
     def load(self, line):
         return dict(self.loads).get(line, TAP_LOAD)
@@ -198,7 +199,7 @@ class Wave:
 
 
 def vectors():
-    return [f"v({line.lower()})" for line in LINES] + ["i(vdd)"]
+    return [f"v({line.lower()})" for line in LINES] + ["v(pllclk)", "i(vdd)"]
 
 
 def pdk_lib():
@@ -228,7 +229,8 @@ def check_netlist(netlist):
 
 def deck(transient, netlist, netlist_digest):
     loads = [f"C{line} {line} 0 {transient.load(line) * 1e15:.6g}f" for line in LINES]
-    loads.append(f"CPLLCLK PLLCLK 0 {PLLCLK_LOAD * 1e15:.6g}f")
+    if transient.pllclk > 0:
+        loads.append(f"CPLLCLK PLLCLK 0 {transient.pllclk * 1e15:.6g}f")
     corner = transient.corner
     return Template(TEMPLATE.read_text()).substitute(
         title=f"{transient.tag}, {corner.label}, VCTRL {transient.vctrl:.4f} V",
@@ -362,16 +364,16 @@ def record(out, part, entry):
     (Path(out) / "figures.md").write_text(figures_markdown(entries))
 
 
-PARTS = ("sweep", "phases", "readout", "tap_load")
+PARTS = ("sweep", "phases", "readout", "tap_load", "pllclk_load")
 
 
 def figures_markdown(entries):
     text = ["## Figures", "",
             f"Every figure below is written by {SCRIPT} into blocks/ring13/datasheet/. The frequency sweep and "
             "the tap-load case run their own ngspice transients on the RC-extracted ring13 with the kit's models, "
-            f"every tap line loaded with {TAP_LOAD * 1e15:g} fF and PLLCLK with {PLLCLK_LOAD * 1e15:g} fF. The "
-            "tap phase errors and the readout model read the edge files that the lock bench writes into its run "
-            "folders.", ""]
+            f"every tap line loaded with {TAP_LOAD * 1e15:g} fF and PLLCLK with {PLLCLK_LOAD * 1e15:g} fF, and the "
+            "PLLCLK-load case also with PLLCLK unloaded. The tap phase errors and the readout model read the edge "
+            "files that the lock bench writes into its run folders.", ""]
     for part in PARTS:
         if part not in entries:
             continue
@@ -764,6 +766,149 @@ def part_tap_load(args, corners, rows):
     return 0
 
 
+# TAP0 AGAINST THE PLLCLK LOAD
+
+CLOCK_NET = "cka0"              # the clock-inverter output of stage 0, which feeds the PLLCLK driver
+MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
+
+
+def _base(node):
+    return node.split("__")[0].lower()
+
+
+def wiring_ff(text, net):
+    """Extracted capacitance on every piece of a net, in fF."""
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][:1].upper() == "C" and len(words) >= 4 and net in (_base(words[1]), _base(words[2])):
+            try:
+                total += float(words[3])
+            except ValueError:
+                raise DatasheetError(f"capacitor {words[0]} has the value {words[3]!r}, not a number") from None
+    return total * 1e15
+
+
+def open_clock_inverter(text):
+    """The extracted ring13 with the clock-inverter output of stage 0 as light as any other one.
+
+    Every capacitor on that net is scaled to the mean wiring of the other twelve
+    CKA nets, and the gates on it, the driver's input stage, are tied to VSS, so
+    the driver stops switching.
+    """
+    own = wiring_ff(text, CLOCK_NET)
+    others = [wiring_ff(text, f"cka{stage}") for stage in range(1, 13)]
+    if not own > 0 or not all(value > 0 for value in others):
+        raise DatasheetError(f"the netlist has no wiring on {CLOCK_NET} or on one of cka1 to cka12")
+    scale = float(np.mean(others)) / own
+    lines, gates, capacitors = [], 0, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][:1].upper() == "C" and len(words) >= 4 and \
+                CLOCK_NET in (_base(words[1]), _base(words[2])):
+            words[3] = f"{float(words[3]) * scale:.6g}"
+            line = " ".join(words)
+            capacitors += 1
+        elif words and words[0][:1].upper() == "X" and len(words) >= 6 and MOS.match(words[5]) and \
+                _base(words[2]) == CLOCK_NET:
+            words[2] = "VSS"
+            line = " ".join(words)
+            gates += 1
+        lines.append(line)
+    if gates != 2:
+        raise DatasheetError(f"{gates} gates on {CLOCK_NET}, not the two of the driver's input stage")
+    return "\n".join(lines) + "\n", scale, capacitors
+
+
+def tap0_offset(phases):
+    """TAP0's edge against the mean of the other 25, each against its place in the single-edge order."""
+    if phases.order[0] != "TAP0":
+        raise DatasheetError(f"the first edge is {phases.order[0]}, not TAP0")
+    return -float(np.mean(phases.errors[1:]))
+
+
+def part_pllclk_load(args, corners, rows):
+    netlist, netlist_digest = check_netlist(args.netlist)
+    runs = Path(args.runs) / "pllclk_load"
+    runs.mkdir(parents=True, exist_ok=True)
+    opened, scale, scaled = open_clock_inverter(netlist.read_text())
+    variant = runs / "ring13_open_cka0.spice"
+    variant.write_text(opened)
+    variant, variant_digest = variant.resolve(), digest(variant)
+
+    plan, origins = [], []
+    for corner in corners:
+        folder = Path(args.lock_runs) / corner.folder(args.lock_folder)
+        vctrl = locked_vctrl(folder)
+        origins.append(f"{corner.label} at {vctrl:.4f} V from {shown(folder)}")
+        plan += [(Transient(f"{corner.name}_open", corner, vctrl), variant, variant_digest),
+                 (Transient(f"{corner.name}_no_load", corner, vctrl, pllclk=0.0), netlist, netlist_digest),
+                 (Transient(f"{corner.name}_stated_load", corner, vctrl), netlist, netlist_digest)]
+
+    def one(entry):
+        try:
+            return simulate(*entry, runs, args.rerun)
+        except DatasheetError as error:
+            return error
+
+    with ThreadPoolExecutor(MAX_PARALLEL) as pool:
+        results = list(pool.map(one, plan))
+    failures = [str(result) for result in results if isinstance(result, Exception)]
+    if failures:
+        raise DatasheetError("; ".join(failures))
+    plan = [transient for transient, _, _ in plan]
+
+    header = ["corner", "case", "pllclk_load_ff", "vctrl_v", "f_mhz", "tap0_offset_ps", "spacing_error_ps",
+              "worst_pair", "pllclk_max_v", "cpu_s"]
+    table, offsets = [], {}
+    for transient, wave in zip(plan, results):
+        edges, period = transient_edges(wave)
+        phases = phase_errors(edges, period)
+        spacing = abs(taps.worst_spacing(taps.spacing_errors(list(edges.values()), period)))
+        last = wave.time >= wave.time[-1] - period
+        case = transient.tag[len(transient.corner.name) + 1:]
+        offsets[transient.corner.label, case] = tap0_offset(phases)
+        table.append([transient.corner.label, case.replace("_", " "), f"{transient.pllclk * 1e15:g}",
+                      f"{transient.vctrl:.4f}", f"{1e-6 / period:.3f}",
+                      f"{offsets[transient.corner.label, case] * 1e12:.4f}", f"{spacing * 1e12:.4f}",
+                      "-".join(phases.worst_pair), f"{np.max(wave.columns['PLLCLK'][last]):.4f}",
+                      f"{wave.cpu_s:.0f}"])
+    load_shifts = [(corner.label, offsets[corner.label, "stated_load"] - offsets[corner.label, "no_load"])
+                   for corner in corners]
+    driver_shifts = [(corner.label, offsets[corner.label, "stated_load"] - offsets[corner.label, "open"])
+                     for corner in corners]
+    out = Path(args.out)
+    write_csv(out / "pllclk_load.csv", header, table)
+
+    source = f"{shown(netlist)} (sha256 {netlist_digest[:12]}, {checkout(netlist.parent)})"
+    record(out, "pllclk_load", {
+        "title": "TAP0 against the PLLCLK load",
+        "files": ["pllclk_load.csv"],
+        "command": command_line(args.argv),
+        "configuration": [
+            f"netlist {source}",
+            "VCTRL of each corner's lock-bench run: " + "; ".join(origins),
+            f"three {TSTOP * 1e9:g} ns transients per corner from the operating point with NA0 at 0 V and NB0 "
+            f"at VDD (.ic), step {STEP * 1e12:g} ps, KLU, every tap line at {TAP_LOAD * 1e15:g} fF: PLLCLK with "
+            f"{PLLCLK_LOAD * 1e15:g} fF (one dfxtp_1 clock pin of 1.794 fF and 10 fF of wiring), the same with "
+            "PLLCLK unloaded, and the same with CKA of stage 0 opened (its " + str(scaled) + " capacitors scaled "
+            f"by {scale:.4f} to the mean wiring of CKA1 to CKA12, and the driver's input gates tied to VSS, "
+            f"{shown(variant)}, sha256 {variant_digest[:12]})",
+            "TAP0 offset: TAP0's rising edge against the mean of the other 25, each against its place in the "
+            "single-edge order, in the last whole period of TAP0",
+        ],
+        "results": table_lines(["corner", "case", "PLLCLK load (fF)", "f (MHz)", "TAP0 offset (ps)",
+                                "spacing error (ps)", "worst pair", "PLLCLK peak (V)"],
+                               [[row[0], row[1], row[2], row[4], row[5], row[6], row[7], row[8]] for row in table])
+        + ["", "The stated load moves TAP0 by " + ", ".join(f"{shift * 1e12:+.3f} ps at {label}"
+                                                          for label, shift in load_shifts)
+           + " against PLLCLK unloaded. The driver with its feed and the stated load moves it by "
+           + ", ".join(f"{shift * 1e12:+.3f} ps at {label}" for label, shift in driver_shifts)
+           + " against CKA of stage 0 opened."],
+    })
+    return 0
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -772,7 +917,7 @@ def main(argv=None):
     parser.add_argument("part", choices=PARTS)
     parser.add_argument("--corners", nargs="+", metavar="NAME",
                         help="corners of the specification to cover (default all)")
-    parser.add_argument("--netlist", type=Path, default=NETLIST, help="RC-extracted ring13 for sweep and tap_load")
+    parser.add_argument("--netlist", type=Path, default=NETLIST, help="RC-extracted ring13 for sweep, tap_load and pllclk_load")
     parser.add_argument("--vctrl", type=float, nargs="+", default=list(SWEEP_VCTRL), metavar="V",
                         help="VCTRL points of the sweep")
     parser.add_argument("--lock-runs", type=Path, default=LOCK_RUNS,
@@ -794,7 +939,7 @@ def main(argv=None):
         corners = chosen(corners, args.corners)
         args.out.mkdir(parents=True, exist_ok=True)
         part = {"sweep": part_sweep, "phases": part_phases, "readout": part_readout,
-                "tap_load": part_tap_load}[args.part]
+                "tap_load": part_tap_load, "pllclk_load": part_pllclk_load}[args.part]
         status = part(args, corners, rows)
     except DatasheetError as error:
         print(f"error: {error}", file=sys.stderr)
