@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), E1 and E2 from the first extraction of the delay cell, D1 to D5 from one fresh review of the plan's step after that extraction (the reviewer saw only the requirements and the plan), E3 to E8 from the extracted delay-cell study, F1 to F10 from one fresh review of the plan changes made after that study (the reviewer saw only the specification and the plan with its changes), L1 to L8 from the first lock-bench runs on the RC-extracted ring13, M1 to M9 from one fresh review of the plan changes made in that step (the reviewer saw only the specification and the plan with its changes), G1 to G8 from one fresh review of the supply grid of ring13 (the reviewer saw only the specification and the plan with its changes), and K1 from the sign-off run of that grid. Where the covering run belongs to later work, the pending row that stands for it is named.
+The findings R1 to R12 come from the two review rounds of the plan before design work, the cases S1 to S4 from a later reading of the plan, the findings C1 to C7 from one fresh review of the changes that S1 to S4 made to the plan (the reviewer saw only the specification and the plan with its changes), E1 and E2 from the first extraction of the delay cell, D1 to D5 from one fresh review of the plan's step after that extraction (the reviewer saw only the requirements and the plan), E3 to E8 from the extracted delay-cell study, F1 to F10 from one fresh review of the plan changes made after that study (the reviewer saw only the specification and the plan with its changes), L1 to L8 from the first lock-bench runs on the RC-extracted ring13, M1 to M9 from one fresh review of the plan changes made in that step (the reviewer saw only the specification and the plan with its changes), G1 to G8 from one fresh review of the supply grid of ring13 (the reviewer saw only the specification and the plan with its changes), K1 from the sign-off run of that grid, K2 from the lock bench with a real divider on PLLCLK, and P1 to P8 from one fresh review of the PLLCLK driver (the reviewer saw only the specification and the plan with its changes, and ran schematic-level decks of its own). Where the covering run belongs to later work, the pending row that stands for it is named.
 
 Findings on the plan
 --------------------
@@ -479,3 +479,48 @@ Review of the changes after the first lock runs
      - medium
      - None in this step: the row and turning shields were matched while the supply drop still spread the tap buffers' delay over 3.5 ps. They are matched again with the resizing for mismatch, whose target is 2.0 ps of systematic error. The spacing row holds with 0.67 ps of margin.
      - spacing at the three corners in the sign-off run; ring13:spec:spacing_mc (pending).
+   * - K2
+     - PLLCLK from the minimum clock inverter reached 0.97 to 1.00 V at ss into one dfxtp_1 and 10 fF, so the divider never toggled.
+     - high
+     - A two-inverter driver beside stage 0.
+     - Rows pllclk_high and pllclk_missed.
+   * - P1
+     - Against an open clock-inverter output, the driver's input moves TAP0 by 0.06 to 0.17 ps in the reviewer's schematic runs, over the 0.15 ps budget line at ff -40 C.
+     - medium
+     - Measured on the extracted ring13 instead: +0.50, -0.16 and +0.59 ps at tt, ss 85 C and ff -40 C, the feed's coupling included. The budget line is 0.6 ps. The sign changes between corners, so no route trim takes it out.
+     - `python3 blocks/ring13/datasheet.py pllclk_load`; the spacing row.
+   * - P2
+     - The systematic budget adds up to 2.0 ps only on paper, while the extracted ring measures about 3 ps.
+     - medium
+     - None in this step. The budget now adds up to 2.45 ps and the plan change states the overrun beside the measured 2.94 to 3.45 ps (K1).
+     - The spacing row; ring13:spec:spacing_mc (pending).
+   * - P3
+     - The 25 dummy clock inverters cost about 40 uA in the reviewer's runs, and the plan's fallback without them would match TAP0 better.
+     - medium
+     - None in this step, which keeps the structure. The fallback stays the plan's option for the supply current.
+     - ring13:spec:supply_current (out of reach).
+   * - P4
+     - pllclk_high read the peak of PLLCLK, which is the output stage's switching kick above VDD and can hide a weak high level.
+     - low
+     - The high level is the least value over the middle half of PLLCLK's time above VDD/2.
+     - tests/test_taps.py (kicks of both signs, a sagging high phase).
+   * - P5
+     - The feed, the driver and PLLCLK couple to ring nodes with no budget line.
+     - low
+     - Extracted: the feed adds 0.04 to 0.07 fF to NA0, NB0, TAP0 and TAPB0 over an ordinary CKA net, the driver's inner node 0.02 fF to NA0 and PLLCLK 0.007 fF to NB12. The pllclk_load run includes them, and the budget line covers it.
+     - `python3 blocks/ring13/datasheet.py pllclk_load`.
+   * - P6
+     - The driver's supply current spikes next to stage 0 once a period, with no budget line.
+     - low
+     - The opened case of pllclk_load has the driver idle, so its figure includes the spikes.
+     - `python3 blocks/ring13/datasheet.py pllclk_load`.
+   * - P7
+     - The plan said PLLCLK leaves by the nearest edge, but its pin is on the bottom edge.
+     - low
+     - The plan change now says the pin is on the bottom edge beside the tap pins, where the hand-over puts every signal pin.
+     - The lef and rebuilt checks; tests/test_ring.py.
+   * - P8
+     - The CI budget does not count the driver and the lock bench's divider.
+     - low
+     - Counted in the CI time of the clean-clone run that closes this step.
+     - .ci/run on a clean clone.

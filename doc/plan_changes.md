@@ -4,17 +4,19 @@ These changes to the plan of ring13 and its charge pump follow the second readin
 
 ## PLL clock output of ring13
 
-The PLL divider takes its clock from ring13. A flip-flop hung directly on a tap line would add about 1.7 fF to that line alone and move its edge by about 5 ps, so the divider gets a buffered copy instead. Every tap line drives one identical minimum inverter (nfet and pfet both 0.42/0.15 um), drawn inside the delay cell, so all 26 lines carry the same load. In ring13 the inverter on TAP0 drives a new port, PLLCLK, and the other 25 are dummies whose outputs stay open. The divider and its wiring load only the inverter's output, which couples back into TAP0 through the inverter's gate-drain capacitance alone. That coupling moves the TAP0 edge by 0.13 ps at most over the three corners, so the systematic budget gets a line of 0.15 ps for it.
+The PLL divider takes its clock from ring13. A flip-flop hung directly on a tap line would add about 1.7 fF to that line alone and move its edge by about 5 ps, so the divider gets a buffered copy instead. Every tap line drives one identical minimum inverter (nfet and pfet both 0.42/0.15 um), drawn inside the delay cell, so all 26 lines carry the same load. The outputs of 25 of them stay open. The one on TAP0 (CKA of stage 0) feeds the PLLCLK driver, two inverters drawn in the row-end filler beside stage 0 (clock_dummy): 1.26/0.64 um and then 4/2 um in two fingers, all at L = 0.15 um. The second one drives PLLCLK, which is therefore an inverted, buffered copy of TAP0.
 
-The 26 inverters cost about 2.4 uA each and the loaded one about 5 to 19 uA more, about 66 to 80 uA in all at tt, and every supply-current figure of the study includes them. If the supply-current row cannot be met with them, the fallback is to drop the 25 dummies and draw the TAP0 route about 1.5 fF lighter, which the inverter's input capacitance replaces to within about 0.15 ps over corners; that is confirmed after extraction before it is adopted.
+The driver is there because the minimum inverter cannot drive PLLCLK itself. Its PMOS can pull the line up only while TAP0 is low, 39 to 42 % of the period at ss, and with its own shielded route (about 13 fF) and the stated load PLLCLK reached only 0.97 to 1.00 V at ss, where the divider never toggled. With the driver the lock bench gives PLLCLK a high level of 1.764 to 1.797 V at the nine process and temperature points, taken over the middle half of its time above VDD/2, and the divider toggles in every period (rows pllclk_high and pllclk_missed). The PLLCLK load now reaches TAP0 only through three inverters. The clock inverter of stage 0 carries the driver's feed and input (4.25 fF of extracted feed and pads, and the first stage's gates) where the other 25 carry an open output, and the feed crosses the ring channel of stage 0. That fixed difference is part of every measured spacing error, and the systematic budget below gives it a line.
 
-PLLCLK swings opposite to TAP0 and must not run beside a ring node or a tap route. It leaves ring13 on its own track with a VSS shield on both sides, by the nearest edge, and the hand-over states its load: one D flip-flop clock pin (sky130_fd_sc_hd__dfxtp_1) and at most 10 fF of wiring. Every bench loads PLLCLK with that.
+The 26 inverters cost about 2.4 uA each, and every supply-current figure of the study includes them. The driver adds 24 to 32 uA at the nine lock points against the minimum inverter driving PLLCLK alone. If the supply-current row cannot be met with them, the fallback is to drop the 25 dummies and draw the TAP0 route about 1.5 fF lighter, which the inverter's input capacitance replaces to within about 0.15 ps over corners; that is confirmed after extraction before it is adopted.
+
+PLLCLK swings opposite to TAP0 and must not run beside a ring node or a tap route. It leaves ring13 on its own track with a VSS shield on both sides, to a pin on the bottom edge beside the tap pins, and the hand-over states its load: one D flip-flop clock pin (sky130_fd_sc_hd__dfxtp_1) and at most 10 fF of wiring. The lock bench loads PLLCLK with a dfxtp_1 wired as a divide-by-two through an inv_1, both on their own 1.8 V supply, and 10 fF, and the datasheet's own transients with 11.794 fF.
 
 | port | direction | description |
 |---|---|---|
 | PLLCLK | output | clock for the PLL divider, an inverted and buffered copy of TAP0; load at most one dfxtp_1 clock pin and 10 fF of wiring |
 
-The delay cell therefore has the ports INA, INB, OUTA, OUTB, TAPA, TAPB, CKA, CKB, VCTRL, VBP, VDD and VSS, and every bench of ring13 loads PLLCLK with a divider input.
+The delay cell therefore has the ports INA, INB, OUTA, OUTB, TAPA, TAPB, CKA, CKB, VCTRL, VBP, VDD and VSS, and the filler beside stage 0 has IN, OUT, VCTRL, VBP, VDD and VSS.
 
 ## Bias branch ratio
 
@@ -86,7 +88,7 @@ KLU serves the extracted ring only with a complementary start. With `.ic v(NA0)=
 
 ## Systematic spacing budget
 
-The PLLCLK line (0.15 ps) made the systematic budget add up to 2.15 ps. The simulator line drops from 0.2 ps to 0.05 ps, because a 5 ps step moved the spacing error by 0.01 ps against a 1 ps step on the extracted ring, so the lines add up to 2.0 ps again.
+The simulator line is 0.05 ps, because a 5 ps step moved the spacing error by 0.01 ps against a 1 ps step on the extracted ring. The PLLCLK line is measured on the extracted ring13 at the lock voltage of each corner (`python3 blocks/ring13/datasheet.py pllclk_load`): the driver, its feed across stage 0 and its input move TAP0 by +0.50, -0.16 and +0.59 ps at tt 27 C, ss 85 C and ff -40 C against CKA of stage 0 opened to the wiring of an ordinary clock-inverter output with the driver idle, while the stated load on PLLCLK moves it by at most 0.005 ps. The offset changes sign between corners, so no trim of the TAP0 route takes it out. With that line the budget adds up to 2.45 ps, over the 2.0 ps that the plan sets aside for systematic error, and the sign-off run measures 3.26, 3.45 and 2.94 ps at tt, ss 85 C and ff -40 C. The spacing row holds, and the mismatch row needs the systematic error back near 2.0 ps.
 
 | systematic contribution | budget |
 |---|---|
@@ -94,12 +96,12 @@ The PLLCLK line (0.15 ps) made the systematic budget add up to 2.15 ps. The simu
 | feedback hops and row-end effects after extraction | 0.6 ps |
 | tap route and load differences | 0.5 ps |
 | cross-coupling imbalance | 0.2 ps |
-| PLLCLK load on TAP0 | 0.15 ps |
+| PLLCLK driver, feed and load on TAP0 | 0.6 ps |
 | simulator timestep and crossing interpolation | 0.05 ps |
 
 ## PLLCLK route
 
-In the banded cell the clock-inverter output of cell 0 (CKA) is a met3 pad in the small n band, just below the ring channel where the feedback hop arrives. PLLCLK therefore leaves cell 0 through a via stack to met4 inside the cell and runs over the left dummy to its pin on the bottom edge, with a VSS shield on both sides, and no met2 or met3 of it runs beside a ring node.
+In the banded cell the clock-inverter output of stage 0 (CKA) is a met3 pad in the small n band, just below the ring channel where the feedback hop arrives. The feed to the driver rises from that pad on met4 straight across the cell's ring channel to the height of its VDD rail, and runs along the rail to the filler on the left, where it drops onto the driver's input. It has no shields, because lengthwise it runs only over the VDD rail, and the tap routes' shields keep 0.3 um from it. The driver stands in the filler's free small-device columns, right of the met4 power straps at the block's end. PLLCLK leaves its output stage's n drain on met4 straight down to its pin on the bottom edge, left of every tap route, with a VSS shield on both sides, and no met2 or met3 of it runs beside a ring node.
 
 ## Hop lengths in the layout check
 
