@@ -8,20 +8,20 @@ ring13 is the coarse time base of the flow-meter timestamper: two 13-stage curre
 | TAP0 to TAP12 | output | buffered nodes of ring A, 24 fF of readout load each |
 | TAPB0 to TAPB12 | output | buffered nodes of ring B, 24 fF of readout load each |
 | PLLCLK | output | inverted, buffered copy of TAP0 for the PLL divider, from a 4/2 um output stage; at most one dfxtp_1 clock pin and 10 fF of wiring |
-| VDD | supply | 1.8 V |
+| VDD | supply | 1.8 V. Every figure holds at 1.8 V, and no supply tolerance is claimed. At ss 85 C and 1.8 V the ring reaches only 534.8 MHz at VCTRL 1.4 V, 7.0 % over 500 MHz, so a lower supply cannot be assumed to lock |
 | VSS | supply | ground, also the guard ring |
 
 The layout is 104.10 x 85.44 um (8893.8 um2). The 26 tap lines and PLLCLK leave on met4 pins at the bottom edge, PLLCLK leftmost at x = 7.585 um, and VCTRL is a met3 pin on the left-hand supply strap. VDD and VSS are met5 rectangles mid-block on the buses of the top row (VDD 4 x 8 um, VSS 4 x 10 um, both at x = 50.05 um), so the block is supplied from above. The LEF view is lef/ring13.lef.
 
 ## Specification
 
-The table is signoff's own (spec/table.md) from `signoff run signoff/ring13.toml` on commit 142790a, on the netlist that signoff extracts with resistance and capacitance from the GDS of that commit (sha256 6e349524a1cf), with every tap line at 24 fF and PLLCLK clocking a dfxtp_1 divide-by-two, with 10 fF of wiring. Its values are in datasheet/signoff_values.csv. The last two rows are the project's own.
+The table is signoff's own (spec/table.md) from `signoff run signoff/ring13.toml` on commit 142790a, on the netlist that signoff extracts with resistance and capacitance from the GDS of that commit (sha256 6e349524a1cf), with every tap line at 24 fF and PLLCLK clocking a dfxtp_1 divide-by-two, with 10 fF of wiring. Its values are in datasheet/signoff_values.csv. The last two rows are the project's own, and so is the status of the mismatch row, which signoff reports as not measured because its bench is not built.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
 | VCTRL at which the ring runs at 500 MHz | 0.4 to 1.4 | 0.76793 | V | ff_cold, 85 C | 0.76793 | 0.98664 | met |
 | worst adjacent-tap spacing error at 500 MHz | at most 4 | 3.4529 | ps | ss_hot | 2.9365 | 3.4529 | met |
-| spacing error, 3 sigma over 40 mismatch samples | at most 9.6 | | ps | | | | not measured |
+| spacing error, 3 sigma over 40 mismatch samples | at most 9.6 | | ps | | | | missed (a 40-sample run of a ring of extracted delay cells gave 11.13 ps; the mismatch bench is not built yet, and the pending list projects 10.8 to 11.4 ps) |
 | rms period jitter at 500 MHz | at most 1.5 | | ps | | | | not measured |
 | mean supply current at 500 MHz, every tap loaded | at most 1.2 | 2.0635 | mA | ss_hot | 1.9798 | 2.0635 | missed |
 | bounding box of ring13 | at most 10000 | 8893.8 | um2 | | 8893.8 | 8893.8 | met |
@@ -127,7 +127,7 @@ The supply current at lock is 1.980 mA at tt, 2.063 mA at ss 85 C and 1.996 mA a
 - Sign-off figures, lock table, faults, PLLCLK levels, phases and readout: `signoff run signoff/ring13.toml` on commit 142790a. The run took 26 min of wall time on this 8-core machine (spec 809 s, faults 754 s as signoff reports them), shared with the datasheet's transients, so it is no CPU or CI figure. Its 12 lock runs took 304 to 448 s of ngspice analysis time each. After this run the half_width_stage patch was given its fault run's ff -40 C lock row.
 - Sweep: 27 transients (three corners, nine VCTRL points), run as `python3 blocks/ring13/datasheet.py sweep --corners NAME --out SCRATCH` for each corner at once, because the script runs up to three transients at a time. `python3 blocks/ring13/datasheet.py sweep` then read the unchanged decks' waves back and wrote the figures. Every run has `set ngbehavior=hsa` and one thread in its .spiceinit. The datasheet's transients took 152 to 267 s of CPU each on the shared machine.
 - Tap load and PLLCLK load: `python3 blocks/ring13/datasheet.py tap_load` and `pllclk_load`, with VCTRL read from the lock runs of the sign-off run. Their transients load PLLCLK with 11.794 fF, the dfxtp_1 clock pin of the kit's tt 25 C 1.80 V Liberty and 10 fF, where the lock bench has the real divider.
-- Not measured: the mismatch row (40 samples) and the jitter row, whose benches are not built. At about 17.5 s of CPU per simulated ns (an idle core, earlier layout), the extracted ring13 needs a reduced netlist before those benches fit the CI budget.
+- The mismatch row is missed, not only unmeasured: the 40-sample mismatch run of the delay-cell study on a ring of extracted delay cells (attempt 9, capacitance only) gave 11.13 ps against 9.6 ps, and the sign-off's mismatch bench is not built yet. The jitter row is not measured, because its bench is not built. At about 17.5 s of CPU per simulated ns (an idle core, earlier layout), the extracted ring13 needs a reduced netlist before those benches fit the CI budget.
 - The lock runs start VBP at its DC value less the kick in the lock table and run 8 ns. Start-up from latched patterns of seven to thirteen edges was not run on the extracted ring.
 - Earlier layout, not rerun: one lock point took 143 s of CPU on an otherwise idle core (`signoff sim signoff/ring13.toml lock --corner tt --at temp=27`), and the whole sign-off run of commit 71ec302 took 5396 s of CPU and 25 min 29 s.
 - CI time, earlier layout, not rerun: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit 34ae456 with shared/ beside it, held to two cores of this otherwise idle machine, ended green in 1438 s (24 min), with 2726 s of user CPU. Its sign-off took 860 s for the 12 lock runs and 517 s for the four planted faults, and every lock point locked in one transient.
