@@ -923,13 +923,11 @@ def delay_dummy(layout, sizes, name="delay_dummy", build_dir="build/devices"):
 def clock_dummy(layout, sizes, name="clock_dummy", build_dir="build/devices"):
     """Row-end filler that also holds the two-inverter driver of PLLCLK.
 
-    The driver takes the clock inverter's output of the neighbouring stage on IN
-    and drives the PLLCLK route from OUT, so the tap line of that stage keeps the
-    same load as every other. Its two columns stand against the filler's inner
-    outer column, the output stage on the left. IN and OUT are met3 pads for
-    routes from the block above: IN at the B track height, and OUT on the n drain
-    of the output stage, low enough that the shields round the PLLCLK route keep
-    clear of the route that feeds IN.
+    The driver takes the clock-inverter output of the neighbouring stage on IN,
+    so that stage's tap line keeps the same load as every other. Its columns
+    stand next to the filler's outer column on that side, the output stage
+    further in. OUT sits on the output stage's n drain, low enough that the
+    shields round the PLLCLK route keep clear of the route that feeds IN.
     """
     sizes = check_sizes(sizes, DELAY_DEVICES + CLOCK_DEVICES)
     builder, placed = _filler(layout, sizes, name, build_dir)
@@ -950,12 +948,10 @@ def clock_dummy(layout, sizes, name="clock_dummy", build_dir="build/devices"):
 
     # FIRST STAGE
     x_gate, x_drain = builder.inverter(mpk1, mnk1)
-    x_in = x_gate - LANDING
-    y_in = builder.tracks["B"]
-    builder.hline("li1", x_in, x_gate, y_in, GATE_WIRE)
-    builder.stack(x_in, y_in, "li1", "met2", long_axis="x")
-    pad = kdb.Box(x_in - PIN_PAD // 2, y_in - PIN_PAD // 2, x_in + PIN_PAD // 2, y_in + PIN_PAD // 2)
-    wiring.via_stack(builder.cell, _um(x_in), _um(y_in), "met2", "met3", width=_um(PIN_PAD), height=_um(PIN_PAD))
+    centre = builder.landing(x_gate, "B").center()
+    pad = kdb.Box(centre.x - PIN_PAD // 2, centre.y - PIN_PAD // 2, centre.x + PIN_PAD // 2, centre.y + PIN_PAD // 2)
+    wiring.via_stack(builder.cell, _um(centre.x), _um(centre.y), "met2", "met3", width=_um(PIN_PAD),
+                     height=_um(PIN_PAD))
     builder.pin("IN", "met3", pad)
 
     # SECOND STAGE

@@ -322,12 +322,13 @@ def test_rounding_notes_name_only_the_rounded_devices():
     assert [note.split()[0] for note in notes] == ["MNS", "MPW"]
 
 
-def test_dummy_shares_the_delay_cell_outline_and_rails(committed):
+@pytest.mark.parametrize("filler", ["delay_dummy", "clock_dummy"])
+def test_filler_shares_the_delay_cell_outline_and_rails(committed, filler):
     cell, pins = committed["delay_cell"]
-    dummy, dummy_pins = committed["delay_dummy"]
+    dummy, dummy_pins = committed[filler]
     assert dummy.bbox() == cell.bbox()
     for net in ROW_LINES:
-        assert dummy_pins[net] == pins[net], f"{net} differs between the dummy and the delay cell"
+        assert dummy_pins[net] == pins[net], f"{net} differs between {filler} and the delay cell"
 
 
 def test_dummy_draws_few_devices(committed):
@@ -337,14 +338,6 @@ def test_dummy_draws_few_devices(committed):
 
 
 # PLLCLK DRIVER
-
-def test_clock_filler_shares_the_delay_cell_outline_and_rails(committed):
-    cell, pins = committed["delay_cell"]
-    filler, filler_pins = committed["clock_dummy"]
-    assert filler.bbox() == cell.bbox()
-    for net in ROW_LINES:
-        assert filler_pins[net] == pins[net], f"{net} differs between the clock filler and the delay cell"
-
 
 def test_clock_filler_keeps_the_dummy_outer_columns(committed):
     dummy, _ = committed["delay_dummy"]
