@@ -369,11 +369,12 @@ PARTS = ("sweep", "phases", "readout", "tap_load", "pllclk_load")
 
 def figures_markdown(entries):
     text = ["## Figures", "",
-            f"Every figure below is written by {SCRIPT} into blocks/ring13/datasheet/. The frequency sweep and "
-            "the tap-load case run their own ngspice transients on the RC-extracted ring13 with the kit's models, "
-            f"every tap line loaded with {TAP_LOAD * 1e15:g} fF and PLLCLK with {PLLCLK_LOAD * 1e15:g} fF, and the "
-            "PLLCLK-load case also with PLLCLK unloaded. The tap phase errors and the readout model read the edge "
-            "files that the lock bench writes into its run folders.", ""]
+            f"Every figure below is written by {SCRIPT} into blocks/ring13/datasheet/. The frequency sweep, the "
+            "tap-load case and the PLLCLK-load case run their own ngspice transients on the RC-extracted ring13 with "
+            f"the kit's models, every tap line loaded with {TAP_LOAD * 1e15:g} fF and PLLCLK with "
+            f"{PLLCLK_LOAD * 1e15:g} fF, and the PLLCLK-load case also with PLLCLK unloaded and with CKA of stage 0 "
+            "opened. The tap phase errors and the readout model read the edge files that the lock bench writes into "
+            "its run folders.", ""]
     for part in PARTS:
         if part not in entries:
             continue

@@ -1,6 +1,6 @@
 ## Figures
 
-Every figure below is written by blocks/ring13/datasheet.py into blocks/ring13/datasheet/. The frequency sweep and the tap-load case run their own ngspice transients on the RC-extracted ring13 with the kit's models, every tap line loaded with 24 fF and PLLCLK with 11.794 fF, and the PLLCLK-load case also with PLLCLK unloaded. The tap phase errors and the readout model read the edge files that the lock bench writes into its run folders.
+Every figure below is written by blocks/ring13/datasheet.py into blocks/ring13/datasheet/. The frequency sweep, the tap-load case and the PLLCLK-load case run their own ngspice transients on the RC-extracted ring13 with the kit's models, every tap line loaded with 24 fF and PLLCLK with 11.794 fF, and the PLLCLK-load case also with PLLCLK unloaded and with CKA of stage 0 opened. The tap phase errors and the readout model read the edge files that the lock bench writes into its run folders.
 
 ### Frequency against VCTRL
 
