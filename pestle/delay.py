@@ -299,6 +299,11 @@ def load(layout, name, size, build_dir, contacts=None):
     return Footprint(name, kind, size, cell, diff, stripes, pads, gates, wells)
 
 
+def _drain_shift(upper, lower):
+    """Shift of the lower device that lines up its first drain stripe under the upper one's."""
+    return _snap(upper.drains[0].center().x - lower.drains[0].center().x + tech.GRID_NM // 2)
+
+
 # CELL BUILDER
 
 class _Builder:
@@ -349,7 +354,7 @@ class _Builder:
         for upper, lower, align in self.columns:
             shift = 0
             if align == "drain":
-                shift = _snap(upper.drains[0].center().x - lower.drains[0].center().x + tech.GRID_NM // 2)
+                shift = _drain_shift(upper, lower)
             left = max(-upper.diff.left, -(lower.diff.left + shift))
             right = max(upper.diff.right, lower.diff.right + shift)
             x = cursor + left
@@ -663,7 +668,7 @@ class _TallBuilder(_Builder):
         for index, (upper, lower, align) in enumerate(self.columns):
             shift = 0
             if align == "drain":
-                shift = _snap(upper.drains[0].center().x - lower.drains[0].center().x + tech.GRID_NM // 2)
+                shift = _drain_shift(upper, lower)
             left = max(-upper.diff.left, -(lower.diff.left + shift))
             right = max(upper.diff.right, lower.diff.right + shift)
             x = cursor + left
@@ -938,7 +943,7 @@ def clock_dummy(layout, sizes, name="clock_dummy", build_dir="build/devices"):
     right = min(fp.diff.left for fp in placed["C", "B"]) - GAP
     columns = []
     for upper, lower in (first, second):
-        shift = _snap(upper.drains[0].center().x - lower.drains[0].center().x + tech.GRID_NM // 2)
+        shift = _drain_shift(upper, lower)
         x = _snap(right - max(upper.diff.right, lower.diff.right + shift))
         columns.append((builder._put(upper, x, True), builder._put(lower, x + shift, True)))
         right = min(columns[-1][0].diff.left, columns[-1][1].diff.left) - GAP

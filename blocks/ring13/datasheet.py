@@ -272,15 +272,22 @@ def simulate(transient, netlist, netlist_digest, runs, rerun=False):
 
 
 def simulate_all(transients, netlist, netlist_digest, runs, rerun=False):
-    """Transients, at most MAX_PARALLEL at once; a failed one gives its error in place of a wave."""
-    def one(transient):
+    """Transients, at most MAX_PARALLEL at once; a failed one gives its error in place of a wave.
+
+    netlist and netlist_digest may also be lists, one entry for each transient.
+    """
+    count = len(transients)
+    netlists = netlist if isinstance(netlist, list) else [netlist] * count
+    digests = netlist_digest if isinstance(netlist_digest, list) else [netlist_digest] * count
+
+    def one(entry):
         try:
-            return simulate(transient, netlist, netlist_digest, runs, rerun)
+            return simulate(*entry, runs, rerun)
         except DatasheetError as error:
             return error
 
     with ThreadPoolExecutor(MAX_PARALLEL) as pool:
-        return list(pool.map(one, transients))
+        return list(pool.map(one, zip(transients, netlists, digests)))
 
 
 def reference_edges(wave):
@@ -842,22 +849,15 @@ def part_pllclk_load(args, corners, rows):
         folder = Path(args.lock_runs) / corner.folder(args.lock_folder)
         vctrl = locked_vctrl(folder)
         origins.append(f"{corner.label} at {vctrl:.4f} V from {shown(folder)}")
-        plan += [(Transient(f"{corner.name}_open", corner, vctrl), variant, variant_digest),
-                 (Transient(f"{corner.name}_no_load", corner, vctrl, pllclk=0.0), netlist, netlist_digest),
-                 (Transient(f"{corner.name}_stated_load", corner, vctrl), netlist, netlist_digest)]
-
-    def one(entry):
-        try:
-            return simulate(*entry, runs, args.rerun)
-        except DatasheetError as error:
-            return error
-
-    with ThreadPoolExecutor(MAX_PARALLEL) as pool:
-        results = list(pool.map(one, plan))
+        plan += [Transient(f"{corner.name}_open", corner, vctrl),
+                 Transient(f"{corner.name}_no_load", corner, vctrl, pllclk=0.0),
+                 Transient(f"{corner.name}_stated_load", corner, vctrl)]
+    netlists = [variant if transient.tag.endswith("_open") else netlist for transient in plan]
+    digests = [variant_digest if transient.tag.endswith("_open") else netlist_digest for transient in plan]
+    results = simulate_all(plan, netlists, digests, runs, args.rerun)
     failures = [str(result) for result in results if isinstance(result, Exception)]
     if failures:
         raise DatasheetError("; ".join(failures))
-    plan = [transient for transient, _, _ in plan]
 
     header = ["corner", "case", "pllclk_load_ff", "vctrl_v", "f_mhz", "tap0_offset_ps", "spacing_error_ps",
               "worst_pair", "pllclk_max_v", "cpu_s"]
